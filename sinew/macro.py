@@ -6,34 +6,7 @@ import sys
 import numpy as np
 
 from sinew import pattern
-
-
-class MeasurementError(Exception):
-    pass
-
-
-def read_waves(path):
-    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    if not os.path.exists(path):
-        raise MeasurementError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasurementError(f"{path}: unreadable ({error})") from error
-    if not header or data.shape[0] < 10 or data.shape[1] != len(header):
-        raise MeasurementError(f"{path}: {data.shape} does not match the header {header}")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: non-finite values")
-    return {name.lower(): data[:, column] for column, name in enumerate(header)}
-
-
-def wave(waves, name):
-    for key in (name, f"v({name})"):
-        if key in waves:
-            return waves[key]
-    raise MeasurementError(f"no vector {name}")
+from sinew.waves import MeasurementError, read_waves, wave
 
 
 def rising_crossings(time, signal, level):

@@ -6,9 +6,7 @@ import sys
 
 import numpy as np
 
-
-class MeasurementError(Exception):
-    pass
+from sinew.waves import MeasurementError
 
 
 def read_sweep(path):

@@ -1,0 +1,67 @@
+# sinew-boost build, simulation and sign-off
+
+CONFIG ?= signoff/sinew_boost.toml
+CORNER ?= tt
+TEMP ?=
+VA ?= 0.9
+PYTHON ?= python3
+
+CORNER_NAME_tt = tt
+CORNER_NAME_ss = ss_cold
+CORNER_NAME_ff = ff_hot
+CORNER_NAME_sf = sf_cold
+CORNER_NAME_fs = fs_hot
+corner_name = $(or $(CORNER_NAME_$(CORNER)),$(CORNER))
+at_list = va=$(VA)$(if $(TEMP), --at temp=$(TEMP))
+
+GENERATED = cells/sinew_boost.sp benches/macro_stimulus.inc benches/active_stimulus.inc benches/standby.sp
+
+.PHONY: all setup rtl generated sim margins test pytest signoff pending clean
+
+all: rtl generated
+
+setup:
+	bash scripts/setup.sh
+
+# Compile the calibration logic for d_cosim
+rtl: build/rtl/cal_ctrl_cosim.vvp
+
+build/rtl/cal_ctrl_cosim.vvp: rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# Regenerate the regular netlists and stimuli from their scripts
+generated: scripts/make_top.py scripts/make_stimulus.py scripts/make_standby.py sinew/pattern.py
+	$(PYTHON) scripts/make_top.py
+	$(PYTHON) scripts/make_stimulus.py
+	$(PYTHON) scripts/make_standby.py
+
+# Whole macro: power-up, calibration, checkerboard and inverse
+sim: setup all
+	signoff sim $(CONFIG) macro --corner $(corner_name) --at $(at_list)
+
+# Hold SNM, write margin and leakage with the fixed-seed mismatch run
+margins: setup all
+	signoff sim $(CONFIG) hold_snm
+	signoff sim $(CONFIG) write_margin
+	signoff sim $(CONFIG) standby --corner ff_hot
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: setup all pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,21 @@
+sinew-boost active-current bench: calibration, then alternating writes and reads
+
+* supplies, ramped together; the bench's own drivers and loads sit on VBENCH
+VVMAX vmax 0 pwl(0 0 5n {vdd})
+VVA va 0 pwl(0 0 5n {va})
+VVAA vaa 0 pwl(0 0 5n {va})
+VBENCH vbench 0 pwl(0 0 5n {va})
+
+* operations, drivers, logic and loads
+.include $ROOT/benches/active_stimulus.inc
+.include $ROOT/benches/macro_harness.inc
+
+.control
+set num_threads=1
+save clk rst_n ready cal_fail rrd rq code0 code1 code2 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 i(vva) i(vvaa) i(vvmax)
+tran 0.5n 660n
+set wr_vecnames
+set wr_singlescale
+wrdata active_waves.txt clk rst_n ready cal_fail rrd rq code0 code1 code2 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 i(vva) i(vvaa) i(vvmax)
+.endc
+.end

@@ -1,0 +1,86 @@
+* Macro harness: input drivers, calibration logic and DOUT loads
+
+* clock, reset and inputs through kit buffers with real edges
+VCLK_SRC clk_src 0 pulse(0 {va} 20n 100p 100p 9.9n 20n)
+VRST_SRC rst_src 0 pwl(0 0 50n 0 50.1n {va})
+Xbuf_clk clk clk_src vbench 0 sg13g2_buf_4
+Xbuf_rst rst_n rst_src vbench 0 sg13g2_buf_1
+Xbuf_me me me_src vbench 0 sg13g2_buf_1
+Xbuf_we we we_src vbench 0 sg13g2_buf_1
+Xbuf_a0 addr0 addr0_src vbench 0 sg13g2_buf_1
+Xbuf_a1 addr1 addr1_src vbench 0 sg13g2_buf_1
+Xbuf_a2 addr2 addr2_src vbench 0 sg13g2_buf_1
+Xbuf_a3 addr3 addr3_src vbench 0 sg13g2_buf_1
+Xbuf_d0 din0 din0_src vbench 0 sg13g2_buf_1
+Xbuf_d1 din1 din1_src vbench 0 sg13g2_buf_1
+Xbuf_d2 din2 din2_src vbench 0 sg13g2_buf_1
+Xbuf_d3 din3 din3_src vbench 0 sg13g2_buf_1
+Xbuf_d4 din4 din4_src vbench 0 sg13g2_buf_1
+Xbuf_d5 din5 din5_src vbench 0 sg13g2_buf_1
+Xbuf_d6 din6 din6_src vbench 0 sg13g2_buf_1
+Xbuf_d7 din7 din7_src vbench 0 sg13g2_buf_1
+Xbuf_d8 din8 din8_src vbench 0 sg13g2_buf_1
+Xbuf_d9 din9 din9_src vbench 0 sg13g2_buf_1
+Xbuf_d10 din10 din10_src vbench 0 sg13g2_buf_1
+Xbuf_d11 din11 din11_src vbench 0 sg13g2_buf_1
+Xbuf_d12 din12 din12_src vbench 0 sg13g2_buf_1
+Xbuf_d13 din13 din13_src vbench 0 sg13g2_buf_1
+Xbuf_d14 din14 din14_src vbench 0 sg13g2_buf_1
+Xbuf_d15 din15 din15_src vbench 0 sg13g2_buf_1
+
+* calibration logic in Icarus, bridged at Va with 10 ps edges into kit buffers on the macro supply
+VBYPASS bypass 0 0
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_ctrl_cosim.vvp"]
+.model to_logic adc_bridge in_low={va/2} in_high={va/2} rise_delay=10p fall_delay=10p
+.model from_logic dac_bridge out_low=0 out_high={va} t_rise=10p t_fall=10p
+Ato_logic [bypass rq rst_n clk] [d_bypass d_rq d_rst_n d_clk] to_logic
+Acal [d_bypass d_rq d_rst_n d_clk] [d_fail d_ready d_acc_en d_rrd d_code2 d_code1 d_code0] cal_logic
+Afrom_logic [d_fail d_ready d_acc_en d_rrd d_code2 d_code1 d_code0] [l_fail l_ready l_acc_en l_rrd l_code2 l_code1 l_code0] from_logic
+Xbuf_fail cal_fail l_fail va 0 sg13g2_buf_1
+Xbuf_ready ready l_ready va 0 sg13g2_buf_1
+Xbuf_acc acc_en l_acc_en va 0 sg13g2_buf_1
+Xbuf_rrd rrd l_rrd va 0 sg13g2_buf_1
+Xbuf_c2 code2 l_code2 va 0 sg13g2_buf_1
+Xbuf_c1 code1 l_code1 va 0 sg13g2_buf_1
+Xbuf_c0 code0 l_code0 va 0 sg13g2_buf_1
+
+* macro
+Xmacro clk me we addr0 addr1 addr2 addr3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ acc_en rrd code0 code1 code2 rq
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ va vaa vmax 0 sinew_boost
+
+* user registers on DOUT: a kit buffer input plus 5 fF each
+Xload0 dout_q0 dout0 vbench 0 sg13g2_buf_1
+Xload1 dout_q1 dout1 vbench 0 sg13g2_buf_1
+Xload2 dout_q2 dout2 vbench 0 sg13g2_buf_1
+Xload3 dout_q3 dout3 vbench 0 sg13g2_buf_1
+Xload4 dout_q4 dout4 vbench 0 sg13g2_buf_1
+Xload5 dout_q5 dout5 vbench 0 sg13g2_buf_1
+Xload6 dout_q6 dout6 vbench 0 sg13g2_buf_1
+Xload7 dout_q7 dout7 vbench 0 sg13g2_buf_1
+Xload8 dout_q8 dout8 vbench 0 sg13g2_buf_1
+Xload9 dout_q9 dout9 vbench 0 sg13g2_buf_1
+Xload10 dout_q10 dout10 vbench 0 sg13g2_buf_1
+Xload11 dout_q11 dout11 vbench 0 sg13g2_buf_1
+Xload12 dout_q12 dout12 vbench 0 sg13g2_buf_1
+Xload13 dout_q13 dout13 vbench 0 sg13g2_buf_1
+Xload14 dout_q14 dout14 vbench 0 sg13g2_buf_1
+Xload15 dout_q15 dout15 vbench 0 sg13g2_buf_1
+Cdout0 dout0 0 5f
+Cdout1 dout1 0 5f
+Cdout2 dout2 0 5f
+Cdout3 dout3 0 5f
+Cdout4 dout4 0 5f
+Cdout5 dout5 0 5f
+Cdout6 dout6 0 5f
+Cdout7 dout7 0 5f
+Cdout8 dout8 0 5f
+Cdout9 dout9 0 5f
+Cdout10 dout10 0 5f
+Cdout11 dout11 0 5f
+Cdout12 dout12 0 5f
+Cdout13 dout13 0 5f
+Cdout14 dout14 0 5f
+Cdout15 dout15 0 5f
