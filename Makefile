@@ -14,7 +14,7 @@ CORNER_NAME_fs = fs_hot
 corner_name = $(or $(CORNER_NAME_$(CORNER)),$(CORNER))
 at_list = va=$(VA)$(if $(TEMP), --at temp=$(TEMP))
 
-GENERATED = cells/sinew_boost.sp benches/macro_stimulus.inc benches/active_stimulus.inc benches/standby.sp
+GENERATED = cells/row_decoder.sp cells/sinew_boost.sp benches/macro_stimulus.inc benches/active_stimulus.inc benches/standby.sp
 
 .PHONY: all setup rtl generated sim margins test pytest signoff pending clean
 
@@ -31,7 +31,8 @@ build/rtl/cal_ctrl_cosim.vvp: rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # Regenerate the regular netlists and stimuli from their scripts
-generated: scripts/make_top.py scripts/make_stimulus.py scripts/make_standby.py sinew/pattern.py
+generated: scripts/make_row_decoder.py scripts/make_top.py scripts/make_stimulus.py scripts/make_standby.py sinew/pattern.py
+	$(PYTHON) scripts/make_row_decoder.py
 	$(PYTHON) scripts/make_top.py
 	$(PYTHON) scripts/make_stimulus.py
 	$(PYTHON) scripts/make_standby.py

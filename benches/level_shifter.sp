@@ -88,15 +88,20 @@ Cdin_l13 din_l13 0 2f
 Cdin_l14 din_l14 0 2f
 Cdin_l15 din_l15 0 2f
 
-.meas tran clk_to_wwl trig v(clk) val={va/2} rise=1 targ v(wwl0) val={0.9*vdd} rise=1
-.meas tran wwl_fall trig v(clk) val={va/2} fall=1 td=25n targ v(wwl0) val={0.1*vdd} fall=1
-.meas tran wwl_peak max v(wwl0) from=20n to=30n
-.meas tran clk_to_wwl_ns param='clk_to_wwl*1e9'
-.meas tran wwl_fall_ns param='wwl_fall*1e9'
-
 .control
 set num_threads=1
 save clk wwl0 wwl1 wwl_done wr_en
 tran 0.1n 40n
+
+* time the write wordline against the clock pin
+let clock_half = @vva[dc] / 2
+let wwl_high = 0.9 * @vvmax[dc]
+let wwl_low = 0.1 * @vvmax[dc]
+meas tran clk_to_wwl trig v(clk) val=$&clock_half rise=1 targ v(wwl0) val=$&wwl_high rise=1
+meas tran wwl_fall trig v(clk) val=$&clock_half fall=1 td=25n targ v(wwl0) val=$&wwl_low fall=1
+let clk_to_wwl_ns = clk_to_wwl * 1e9
+let wwl_fall_ns = wwl_fall * 1e9
+echo "clk_to_wwl_ns = $&clk_to_wwl_ns"
+echo "wwl_fall_ns = $&wwl_fall_ns"
 .endc
 .end

@@ -17,18 +17,80 @@ Xbuf_en wr_en en_src va 0 sg13g2_buf_1
 Xbuf_in wwl_in in_src va 0 sg13g2_buf_2
 Xinv_in wwl_in_b in_src va 0 sg13g2_inv_2
 
-* row 0 on the trial rail with its wordline load; the other rows held low
+* cell on the trial rail with its wordline load, the column's write driver and wire estimates
 Xshifter wwl_in wwl_in_b wwl0 va vtrial 0 level_shifter
+Xcell wwl0 0 wbl wblb va q qb va 0 bitcell8t
+Xdriver din wr_en wbl wblb va va 0 data_column_write_driver
 Cwwl0 wwl0 0 10f
-Xcolumn wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 wr_en din dout rbl wbl wblb va va 0 data_column
-Crbl rbl 0 6f
 Cwbl wbl 0 6f
 Cwblb wblb 0 6f
 
+* the 15 other cells of the row load the wordline with their access gates
+XMWWL_LOAD0 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD1 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD2 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD3 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD4 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD5 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD6 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD7 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD8 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD9 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD10 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD11 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD12 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD13 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD14 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD15 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD16 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD17 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD18 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD19 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD20 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD21 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD22 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD23 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD24 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD25 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD26 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD27 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD28 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMWWL_LOAD29 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+
+* the 15 other rows load the write bitlines with their access devices, checkerboard behind them
+XMLOAD0 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOADB0 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOAD1 wbl 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOADB1 wblb 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOAD2 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOADB2 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOAD3 wbl 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOADB3 wblb 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOAD4 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOADB4 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOAD5 wbl 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOADB5 wblb 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOAD6 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOADB6 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOAD7 wbl 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOADB7 wblb 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOAD8 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOADB8 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOAD9 wbl 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOADB9 wblb 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOAD10 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOADB10 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOAD11 wbl 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOADB11 wblb 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOAD12 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOADB12 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOAD13 wbl 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOADB13 wblb 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOAD14 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+XMLOADB14 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+
 * the cell starts at the value opposite to the one written
-.ic v(xcolumn.q0)={(1 - target) * va} v(xcolumn.qb0)={target * va}
+.ic v(q)={(1 - target) * va} v(qb)={target * va}
 
 .control
 set num_threads=1
@@ -48,7 +110,7 @@ foreach value 1 0
   reset
   tran 100p 17n
   meas tran wwl_peak max v(wwl0) from=2n to=12n
-  meas tran q_end find v(xcolumn.q0) at=16n
+  meas tran q_end find v(q) at=16n
   let held = (q_end gt 0.9 * $supply) * $value + (q_end lt 0.1 * $supply) * (1 - $value)
   if (wwl_peak lt 0.95 * $full) | (held lt 0.5)
     set proven = 0
@@ -65,7 +127,7 @@ foreach value 1 0
     reset
     tran 100p 17n
     meas tran wwl_peak max v(wwl0) from=2n to=12n
-    meas tran q_end find v(xcolumn.q0) at=16n
+    meas tran q_end find v(q) at=16n
     let held = (q_end gt 0.9 * $supply) * $value + (q_end lt 0.1 * $supply) * (1 - $value)
     if (wwl_peak ge 0.95 * $middle) & (held gt 0.5)
       set high = $middle

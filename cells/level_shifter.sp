@@ -1,0 +1,21 @@
+* Write wordline level shifter
+
+.subckt level_shifter IN IN_B WWL VA VMAX VSS
+* VA is not used inside. The inputs already swing to Va and the pin keeps every row's supply set alike.
+
+* Pull down the shifter nodes
+* Six times the load width, to overpower the loads with Va on the gate at sf, -20 C and Vmax 1.26 V
+XMNSET XN IN VSS VSS sg13_lv_nmos w=2.4u l=0.13u
+XMNRESET XP IN_B VSS VSS sg13_lv_nmos w=2.4u l=0.13u
+
+* Hold the opposite node at Vmax
+* Narrow so the pull-downs win the contention, yet wide enough to lift XN quickly when a write ends
+XMPSET XN XP VMAX VMAX sg13_lv_pmos w=0.4u l=0.13u
+XMPRESET XP XN VMAX VMAX sg13_lv_pmos w=0.4u l=0.13u
+
+* Drive the write wordline
+* The wider nmos lets WWL start to fall while XN is still rising through the narrow load.
+* Together they move 32 write access gates and 10 fF of wire in about 0.1 ns.
+XMPDRIVE WWL XN VMAX VMAX sg13_lv_pmos w=1.6u l=0.13u
+XMNDRIVE WWL XN VSS VSS sg13_lv_nmos w=2.4u l=0.13u
+.ends
