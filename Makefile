@@ -46,6 +46,7 @@ margins: setup all
 	signoff sim $(CONFIG) hold_snm
 	signoff sim $(CONFIG) write_margin
 	signoff sim $(CONFIG) standby --corner ff_hot
+	signoff sim $(CONFIG) read_path --corner ss_cold --samples 30
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -25,69 +25,14 @@ Cwwl0 wwl0 0 10f
 Cwbl wbl 0 6f
 Cwblb wblb 0 6f
 
-* the 15 other cells of the row load the wordline with their access gates
-XMWWL_LOAD0 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD1 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD2 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD3 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD4 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD5 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD6 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD7 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD8 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD9 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD10 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD11 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD12 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD13 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD14 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD15 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD16 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD17 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD18 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD19 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD20 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD21 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD22 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD23 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD24 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD25 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD26 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD27 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD28 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMWWL_LOAD29 0 wwl0 0 0 sg13_lv_nmos w=0.20u l=0.13u
+* the 15 other cells of the row load the wordline with their 30 access gates, lumped
+XMWWL_LOAD 0 wwl0 0 0 sg13_lv_nmos w=6.00u l=0.13u
 
-* the 15 other rows load the write bitlines with their access devices, checkerboard behind them
-XMLOAD0 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOADB0 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOAD1 wbl 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOADB1 wblb 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOAD2 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOADB2 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOAD3 wbl 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOADB3 wblb 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOAD4 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOADB4 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOAD5 wbl 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOADB5 wblb 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOAD6 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOADB6 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOAD7 wbl 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOADB7 wblb 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOAD8 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOADB8 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOAD9 wbl 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOADB9 wblb 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOAD10 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOADB10 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOAD11 wbl 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOADB11 wblb 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOAD12 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOADB12 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOAD13 wbl 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOADB13 wblb 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOAD14 wbl 0 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMLOADB14 wblb 0 va 0 sg13_lv_nmos w=0.20u l=0.13u
+* the 15 other rows load each write bitline with their access devices, checkerboard behind them
+XMWBL_LOAD_LOW wbl 0 0 0 sg13_lv_nmos w=1.60u l=0.13u
+XMWBL_LOAD_HIGH wbl 0 va 0 sg13_lv_nmos w=1.40u l=0.13u
+XMWBLB_LOAD_LOW wblb 0 0 0 sg13_lv_nmos w=1.40u l=0.13u
+XMWBLB_LOAD_HIGH wblb 0 va 0 sg13_lv_nmos w=1.60u l=0.13u
 
 * the cell starts at the value opposite to the one written
 .ic v(q)={(1 - target) * va} v(qb)={target * va}
@@ -108,7 +53,7 @@ foreach value 1 0
   * prove the write at the full rail
   alterparam vtrial = $full
   reset
-  tran 100p 17n
+  tran 200p 17n
   meas tran wwl_peak max v(wwl0) from=2n to=12n
   meas tran q_end find v(q) at=16n
   let held = (q_end gt 0.9 * $supply) * $value + (q_end lt 0.1 * $supply) * (1 - $value)
@@ -125,7 +70,7 @@ foreach value 1 0
     set middle = "$&middle"
     alterparam vtrial = $middle
     reset
-    tran 100p 17n
+    tran 200p 17n
     meas tran wwl_peak max v(wwl0) from=2n to=12n
     meas tran q_end find v(q) at=16n
     let held = (q_end gt 0.9 * $supply) * $value + (q_end lt 0.1 * $supply) * (1 - $value)

@@ -63,7 +63,7 @@ def main():
         ".control",
         "set num_threads=1",
         f"save i(vvaa) {nodes}",
-        "tran 1n 200n",
+        "tran 5n 1000n",
         "set wr_vecnames",
         "set wr_singlescale",
         f"wrdata standby_waves.txt i(vvaa) {nodes}",

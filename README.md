@@ -1,0 +1,112 @@
+# sinew-boost
+
+sinew-boost is a 16-word by 16-bit 8T SRAM hard macro on IHP SG13G2 for a microcontroller whose core supply moves under dynamic voltage scaling. The array and its separate read port run on the scaled supply Va (0.9 V up to Vmax). Only the write wordlines are lifted to the fixed supply Vmax (1.14 to 1.26 V), through one cross-coupled level shifter per row, so the cell keeps its write margin at low Va while the 8T read port needs no read-stability sizing. Sense enable comes from a 3-bit current-starved delay line, whose code a start-up calibration in SystemVerilog sets against a replica read column after every reset.
+
+Every block is a SPICE subcircuit on sg13_lv MOS in `cells/`, the calibration logic is `rtl/cal_ctrl.sv`, and the benches in `benches/` run the whole macro in ngspice with the logic in Icarus through d_cosim.
+
+## Block diagram
+
+```
+          VMAX           VA (periphery, logic, replica)   VAA (data cells, bitline holders)
+ CLK ─┐
+ ME ──┤  ┌─────────┐ PA,PB ┌─────────────┐ WWL[15:0] @Vmax ┌──────────────────────┐
+ WE ──┼─►│ control ├──────►│ row_decoder ├────────────────►│ 16 x data_column     ├─► DOUT[15:0]
+ ADDR─┤  │ latches,│ phases│ 4-16 decode ├─ RWL[15:0] @Va ►│ 16 bitcell8t, RBL    │
+ DIN ─┘  │ phases, ├──┐    │ 17 shifters ├─ RRWL ──┐       │ precharge, skewed    │
+         │ write   │  │    │ dummy WWL   │         │       │ sense, capture flop, │
+         │ end     │  │    └──────┬──────┘         │       │ write driver         │
+         └──┬───▲──┘  │   WWL_DONE│                │       └──────────▲───────────┘
+  ACC_EN,RRD│   │CODE │ PRE_N, WR_EN, SAE_D, DIN_L │                  │ SAE_D
+  CODE      │   │_L   └────────────────────────────┼──────────────────┘
+         ┌──┴───┴──┐              ┌────────────┐   │
+ RST_N ─►│cal_ctrl │   CODE_L ───►│ delay_line ├◄──┤ RRWL
+ READY ◄─┤ (SV)    │              │ 3-bit      ├─ SAE ─► control, replica
+         └──▲──────┘              └────────────┘   ▼
+            │ RQ                            replica_column
+            └───────────────────────────────────────┘
+```
+
+| Block | File | Devices |
+|---|---|---|
+| 8T bitcell | `cells/bitcell8t.sp` | 8 |
+| Data column: 16 cells, precharge, skewed-inverter sense, capture flop, write driver | `cells/data_column.sp` | 166 |
+| Replica column: reference cell with a long read driver, 15 dummies, sense and flop | `cells/replica_column.sp` | 154 |
+| Level shifter and WWL driver | `cells/level_shifter.sp` | 6 |
+| Row decoder with 16 shifters and the dummy row | `cells/row_decoder.sp` (generated) | 364 |
+| Delay line, seven stages starved in groups of 1, 2 and 4 | `cells/delay_line.sp` | 54 |
+| Control: 27 input latches, phases, write end | `cells/control.sp` | 364 |
+| Top level with wire estimates | `cells/sinew_boost.sp` (generated) | 3,592 in all |
+| Calibration state machine | `rtl/cal_ctrl.sv` | Icarus through d_cosim |
+
+`cells/row_decoder.sp`, `cells/sinew_boost.sp`, `benches/standby.sp` and the two stimulus files are typed out by the scripts in `scripts/`, which `make` reruns. Edit the script, not its output.
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| CLK | in | Va | Clock, 50 MHz. The rising edge starts an access. |
+| RST_N | in | Va | Asynchronous reset, active low. Its release starts calibration. |
+| ME | in | Va | Memory enable, sampled at the rising edge |
+| WE | in | Va | 1 writes, 0 reads (with ME) |
+| ADDR[3:0] | in | Va | Word address |
+| DIN[15:0] | in | Va | Write data |
+| DOUT[15:0] | out | Va | Read data, held until the next user read |
+| READY | out | Va | Calibration done. ME is ignored while it is low. |
+| CAL_FAIL | out | Va | No code passed with a guard step |
+| CODE[2:0] | out | Va | Delay code in use |
+| CAL_BYPASS | in | Va | 1 skips calibration and uses code 4. Tied low in every bench so far. |
+| VA, VAA, VMAX, VSS | supply | | Periphery, logic and replica; data cells and bitline holders; write wordlines; ground |
+
+VA and VAA must be joined outside the macro. They are separate pins so that the array current can be measured alone.
+
+ME, WE, ADDR and DIN pass through latches in control that are transparent while CLK is low, and close on the rising edge. The inputs must be stable from the setup time before the rising edge of CLK to the hold time after it.
+
+| Timing | Value | How it is shown |
+|---|---|---|
+| Setup before CLK rising | 1.0 ns (design value) | Not simulated below 19.8 ns yet |
+| Hold after CLK rising | 0.2 ns | The macro bench launches every input 0.2 ns after the clock source edge, at every corner it runs |
+
+## Operation
+
+While CLK is low, the input latches are transparent, the read bitlines are precharged to Va and both write bitlines are held at Va. The rising edge closes the latches, so the decoded row is stable before a wordline opens.
+
+A read raises the selected RWL and the replica wordline RRWL together. A cell holding 1 discharges its RBL, and the skewed inverter flips once RBL falls below its high trip point. RRWL also starts the delay line, and the rising edge of SAE clocks an edge-triggered capture flop in every column, so DOUT holds the sense output at that instant. Calibration reads clock only the replica's flop, so DOUT keeps the last user read.
+
+A write raises the selected WWL to Vmax for the high phase while the write drivers pull one write bitline of each column to ground. A dummy row falls with the real wordlines, and its output WWL_DONE holds WR_EN and keeps the input latches closed until the wordline is down.
+
+After RST_N is released (two-flop synchroniser), cal_ctrl runs one replica read a cycle from code 0 upward. A code and its read request pass through the input latches with the other inputs, so the code never changes under a read. The first passing code plus one guard step is kept and READY rises. A first pass at code 7, or none at all, raises CAL_FAIL with code 7. After a step of Va, pulse RST_N to calibrate again.
+
+## Running it
+
+The project needs the tools of this machine image on PATH: ngspice 45 with d_cosim and ivlng, Icarus Verilog, IHP SG13G2 under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the design. Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off; `SIGNOFF OPEN` means every failure is listed in `signoff/pending`.
+
+Run the whole macro (set-up included) with
+
+    make sim CORNER=ss TEMP=-20 VA=0.9
+
+and the tests and sign-off (set-up included) with
+
+    make test
+
+`make sim` runs power-up, reset, calibration, a checkerboard and its inverse written to all 16 words and read back, at 50 MHz. CORNER takes tt, ss, ff, sf or fs, and TEMP and VA override the corner's values. `make margins` runs hold SNM, write-wordline margin and leakage with the fixed-seed mismatch run, and the read-path mismatch run at ss_cold. `make test` builds the RTL and generated netlists, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+
+## CI
+
+CI_SECTION
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One block a file |
+| `rtl/` | Calibration logic and its d_cosim wrapper |
+| `benches/` | ngspice decks run by signoff |
+| `sinew/` | Measurements: SNM square, macro reads and access, standby |
+| `scripts/` | Netlist and stimulus writers, set-up |
+| `tests/` | Tests of the measurements, with their inputs in `tests/cases/` |
+| `signoff/` | Configuration, the locked limits and the pending list |
+| `doc/` | Design review and design failures |

@@ -1,0 +1,23 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with its cause and the fix.
+
+## Delay line code 0 too slow for the replica
+
+The first delay line gave t0 = 1.30 ns at ss_cold, against the 0.45 ns that was assumed, while the replica's sense output rose 1.05 ns after RRWL. Code 0 would then pass at ss_cold and the calibration would never act there. The cause is structural: seven identical non-inverting stages need at least 14 inversions plus the output gate, and an sg13_lv gate at Va 0.9 V and ss_cold takes about 80 ps at fanout one. Static, skewed and PMOS-starved stages all gave 1.16 to 1.38 ns. The fix moved the replica instead: the reference cell's read driver went from 0.30/0.55 um to 0.30/1.60 um, so the replica's sense output rises 1.60 ns after RRWL at ss_cold and 1.06 ns at tt, behind code 0 by about one step. The read-path bench at ss_cold then passes first at code 3 and keeps code 4.
+
+## SAE_D raised by a calibration read
+
+SAE_D was first gated with the latched user read. The input latches reopen when CLK falls, before SAE falls, so a user read latched right after a calibration read raised SAE_D from the calibration read's SAE and overwrote DOUT. SAE_D is now SAE gated with RD_PH, which is high only during the high phase of a user read.
+
+## Standby current read too high in an early window
+
+Averaged over 80 to 100 ns after the cells were set, I(VAA) read 1.36 nA per bit at ff_hot. The nodes between stacked off devices in the write drivers and read ports take hundreds of nanoseconds to settle. The standby bench now runs 1 us and averages the last quarter, which reads 1.16 nA per bit.
+
+## Dummy wordline load lighter than a real row
+
+The dummy row's load was first one device with 32 fingers. It came out about 5% lighter than 32 separate access gates, so WWL_DONE would fall before the real wordlines. The load is now 32 separate 0.20/0.13 um gates.
+
+## Skewed sense trip capped below the target
+
+A longer NMOS in the sense inverter lowered its trip point instead of raising it, because the threshold of this kit's NMOS drops with length. The trip is capped near Va less the PMOS threshold (0.46 to 0.53 V across corners). The sense now uses two stacked minimum NMOS under a 0.60 um PMOS.
