@@ -106,5 +106,5 @@ Second review
    * - S4
      - Input setup and hold were undefined, and a bench that changes inputs at the falling edge never shows a hold failure.
      - Serious
-     - Setup and hold are stated in the README's port table. The macro bench launches its inputs 0.2 ns after the clock edge, and cal_ctrl's outputs leave 10 ps after it through kit buffers.
-     - Rows ``function`` and ``function_tt``.
+     - Setup 1.0 ns and hold 0.2 ns are stated in the README's port table. A slow input inverter in each latch keeps the hold it needs negative. The macro bench launches its inputs 0.2 ns after the clock edge, and cal_ctrl's outputs leave 10 ps after it through kit buffers.
+     - Rows ``input_setup`` and ``input_hold`` (bench ``input_timing``, every corner), and ``function`` and ``function_tt``.

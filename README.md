@@ -65,10 +65,12 @@ VA and VAA must be joined outside the macro. They are separate pins so that the 
 
 ME, WE, ADDR and DIN pass through latches in control that are transparent while CLK is low, and close on the rising edge. The inputs must be stable from the setup time before the rising edge of CLK to the hold time after it.
 
-| Timing | Value | How it is shown |
-|---|---|---|
-| Setup before CLK rising | 1.0 ns (design value) | Not simulated below 19.8 ns yet |
-| Hold after CLK rising | 0.2 ns | The macro bench launches every input 0.2 ns after the clock source edge, at every corner it runs |
+| Timing | Stated | Needed by the address latch in a write, worst corner | How it is shown |
+|---|---|---|---|
+| Setup before CLK rising | 1.0 ns | 0.42 ns at ss_cold | Row `input_setup`: the `input_timing` bench bisects the launch of ADDR0, both edges, in a write with control and row decoder |
+| Hold after CLK rising | 0.2 ns | -0.09 ns at ff_hot | Row `input_hold`, same bench; the macro bench also launches every input 0.2 ns after the clock source edge |
+
+The needed figures are at the pins, from `signoff sim signoff/sinew_boost.toml input_timing` at the five corners, Va 0.9 V, on 2026-12-24. Setup passes when only the new row's write wordline opens, hold when only the old row's does. Only ADDR0 is swept; the other inputs use the same latch and clock path.
 
 ## Operation
 
