@@ -34,7 +34,7 @@ First review
      - One guard step did not cover the spread between the replica cell and the slowest of 256 data bits, and a first pass at code 7 kept no guard.
      - Serious
      - The reference cell's read driver is longer, so RRBL falls at least 35% slower than a nominal data bitline. A first pass at code 7 raises CAL_FAIL.
-     - The read-path mismatch run at ss_cold in ``make margins`` (*not built yet*). The logic bench for the code 7 case (*not built yet*).
+     - Row ``read_slack`` (bench ``read_path``) at every corner, and its 30-sample mismatch run at ss_cold in ``make margins`` (the run of 2026-12-24 gave a slack of 1.17 to 1.94 ns with codes 3 to 6). The logic bench for the code 7 case (*not built yet*).
    * - R5
      - Binary-weighted parallel starving devices make the delay a reciprocal of the code, which forces t0 above 3 ns.
      - Serious
