@@ -14,7 +14,7 @@ VBENCH vbench 0 pwl(0 0 5n {va})
 set num_threads=1
 save clk rst_n ready cal_fail rrd rq code0 code1 code2 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 tran 0.5n 1620n
-rusage totiter traniter tranpoints totcputime
+rusage totiter traniter tranpoints time
 set wr_vecnames
 set wr_singlescale
 wrdata macro_waves.txt clk rst_n ready cal_fail rrd rq code0 code1 code2 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
