@@ -42,7 +42,38 @@ Every block is a SPICE subcircuit on sg13_lv MOS in `cells/`, the calibration lo
 
 ## Results
 
-RESULTS_TABLE
+Worst figures over the corners and mismatch samples, from `spec/table.md` of the clean-clone `.ci/run` of 2026-12-24 (`signoff run signoff/sinew_boost.toml`, SIGNOFF OPEN). Every transistor figure is on the schematic; nothing is drawn or extracted yet. The rows that are not measured are parts not built yet, listed in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Checkerboard and inverse written and read back, whole macro, typical corner | at least 32 | 32 |  | tt | 32 | 32 | met on the schematic |
+| Checkerboard and inverse written and read back, whole macro, every corner | at least 32 | 32 |  | tt | 32 | 32 | met on the schematic |
+| Read access, clock edge to valid data after calibration, Va 0.9 V, extracted data column | at most 8 | 3.631 | ns | ss_cold va=0.9 | 1.955 | 3.631 | met on the schematic |
+| Reset release to ready, supplies settled, 50 MHz clock | at most 64 | 9 | cycles | ff_hot | 7 | 9 | met on the schematic |
+| Write-wordline margin, Vmax less the lowest wordline voltage that still writes, Va 0.9 V, Vmax 1.14 V, -20 C | at least 150 | 406.88 | mV | ss_cold temp=-20 va=0.9 vdd=1.14 sample 28 | 406.88 | 574.22 | met on the schematic |
+| Hold static noise margin, Va 0.9 V, worst corner and mismatch sample | at least 120 | 307.8 | mV | ff_hot va=0.9 sample 23 | 307.8 | 412.84 | met on the schematic |
+| Array standby current per bit over 256 bits, wordlines low, bitlines precharged, Va 0.9 V, fast, 85 C | at most 2 | 1.162 | nA | ff_hot temp=85 va=0.9 | 1.162 | 1.162 | met on the schematic |
+| Current from both rails, alternating write and read at 50 MHz, typical, Va 1.2 V | at most 120 | 49.23 | uA | tt va=1.2 | 49.23 | 49.23 | met on the schematic |
+| Model access time against the transistors with the extracted data column | at most 15 |  | % |  |  |  | not measured |
+| Write and read both pass at Va 0.8 V, typical corner | at least 8 | 8 |  | tt va=0.8 | 8 | 8 | met on the schematic (stretch) |
+| Read access at most 5 ns, Va 0.9 V, worst corner | at most 5 | 3.631 | ns | ss_cold va=0.9 | 1.955 | 3.631 | met on the schematic (stretch) |
+| Self-checking bench of the calibration logic around the real-number model | at most 0 |  |  |  |  |  | not measured |
+| Reset test in Icarus, outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Router and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Calibration keeps the first passing code plus one guard step, with CAL_FAIL low | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Code 0 fails at the slow corner, so the calibration acts | at least 1 | 2 |  | ss_cold | 2 | 2 | met on the schematic |
+| Both values write with positive wordline margin at Va = Vmax = 1.14 V, -20 C | at least 5 | 318.28 | mV | ss_cold temp=-20 va=1.14 vdd=1.14 sample 28 | 318.28 | 400.31 | met on the schematic |
+| Every cell still holds its checkerboard value when the standby current is taken | at least 256 | 256 |  | ff_hot temp=85 va=0.9 | 256 | 256 | met on the schematic |
+| CLK at 50% to the write wordline at 90% of Vmax, Va 0.9 V, Vmax 1.26 V | at most 1.5 | 0.81043 | ns | sf_cold va=0.9 vdd=1.26 | 0.81043 | 0.81043 | met on the schematic |
+| Delay line at code 0, RRWL to SAE, 10 fF load | at most 1.5 | 1.2958 | ns | ss_cold va=0.9 | 0.62405 | 1.2958 | met on the schematic |
+| Smallest of the seven code steps of the delay line | at least 0.1 | 0.12977 | ns | ff_hot va=0.9 | 0.12977 | 0.22851 | met on the schematic |
+| Largest of the seven code steps of the delay line | at most 0.3 | 0.26065 | ns | ss_cold va=0.9 | 0.15899 | 0.26065 | met on the schematic |
+| RRWL falling to SAE falling, worst code; precharge waits for it | at most 0.5 | 0.36754 | ns | ss_cold va=0.9 | 0.18412 | 0.36754 | met on the schematic |
+| SAE at the calibrated code after the data sense output, one data bit reading 1 | at least 0 | 0.86994 | ns | sf_cold va=0.9 | 0.86994 | 1.4708 | met on the schematic |
+| Stated 1.0 ns setup less the setup the address latch needs in a write, both edges of ADDR0 | at least 0 | 0.58306 | ns | ss_cold va=0.9 | 0.58306 | 0.73553 | met on the schematic |
+| Stated 0.2 ns hold less the hold the address latch needs in a write, both edges of ADDR0 | at least 0 | 0.29242 | ns | ff_hot va=0.9 | 0.29242 | 0.35289 | met on the schematic |
 
 ## Ports
 
@@ -98,7 +129,33 @@ and the tests and sign-off (set-up included) with
 
 ## CI
 
-CI_SECTION
+`.ci/run` installs make and pip where they are missing and runs `make test`: it builds the RTL and the generated netlists, runs the Python tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. It needs no HOME of its own.
+
+### Pilot timing of the first full netlist
+
+The top netlist holds 3,592 MOS devices: 2,168 in the 271 cells (256 data, 15 replica) and 1,424 in the periphery. The macro bench runs 81 cycles at 50 MHz: power-up, reset, calibration, 32 writes and 32 reads. Both runs below used one ngspice thread each, from `signoff sim signoff/sinew_boost.toml macro --corner ss_cold,ff_hot -j 2` on 2026-12-24, on an 8-core machine with two other runs beside them, with the Sparse solver, gear and reltol 1e-3:
+
+| Corner | Newton iterations | Time points | Analysis time |
+|---|---|---|---|
+| ss_cold | 77,052 | 19,716 | 48.4 min |
+| ff_hot | 65,809 | 17,835 | 37.1 min |
+
+That is 34 to 38 ms an iteration, about 10 us per device per iteration, twice the figure the plan assumed.
+
+### Levers, in the plan's order
+
+1. Events per cycle: one operation a cycle and one calibration read a code; the 81 cycles hold nothing that the rows do not read. A shorter pattern would drop a write or a read of the specification's checkerboard and inverse.
+2. Devices outside the array: the DOUT loads are kit buffer inputs rather than flip-flops, the standby deck holds the array alone, and the typical rows at Va 1.2 V and 0.8 V run the 33-cycle active bench. What is left of the periphery is what the function rows exercise.
+3. `.tran` settings: gear with reltol 1e-3 in place of 1e-4. On the active bench (the same netlist, 33 cycles) at tt and Va 1.2 V, runs of 2026-12-24: reltol 1e-4 gives access 1.203 ns and 49.22 uA in 51,831 iterations; reltol 1e-3 gives 1.214 ns and 49.23 uA in 25,324 iterations. The iterations halve and access moves by 0.9%.
+4. Matrix solver: KLU in place of Sparse 1.3. Macro runs of 2026-12-24 with KLU: ss_cold 77,070 iterations in 34.6 min (48.4 min with Sparse), tt 72,310 iterations in 32.4 min; reads, access (3.631 and 2.504 ns), ready cycles and the calibrated code are the same as with Sparse. The other benches, run with KLU at one corner each, gave the figures of the Sparse runs to within 0.02%: write margin (four samples at sf_cold), hold SNM (four samples at tt), standby, delay line, level shifter, read path and input timing.
+
+After all four, a macro run takes 29 to 35 minutes, and at ss_cold still more than the plan's 30.
+
+### Whole CI
+
+The clean-clone `.ci/run` of 2026-12-24, with KLU and an empty HOME, took 63.5 minutes on 8 cores and 378 CPU-minutes, and ended SIGNOFF OPEN. Its ten macro runs took 29.0 (ff_hot) to 34.2 minutes (ss_cold) each, 320 CPU-minutes together, with eight runs sharing the machine; the two active runs took 11 to 12 minutes each. A macro run at ss_cold thus still exceeds the plan's 30 minutes.
+
+Before KLU, `signoff run signoff/sinew_boost.toml -j 8` of 2026-12-24 took 89 minutes on 8 cores and 488 CPU-minutes. Both are over the budget of 200 CPU-minutes (35 minutes on eight cores), and `ci_cpu` in `signoff/pending` says so. The macro bench takes most of it, and runs ten times rather than five: rows `function`, `function_tt`, `ready` and `cal_guard` take each corner's own Va of 0.9 V, while `access` and `access_fast` name `va = 0.9`, the same value, and signoff runs the two as separate points.
 
 ## Repository
 
