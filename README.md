@@ -133,7 +133,7 @@ and the tests and sign-off (set-up included) with
 
 ### Pilot timing of the first full netlist
 
-The top netlist holds 3,592 MOS devices: 2,168 in the 271 cells (256 data, 15 replica) and 1,424 in the periphery. The macro bench runs 81 cycles at 50 MHz: power-up, reset, calibration, 32 writes and 32 reads. Both runs below used one ngspice thread each, from `signoff sim signoff/sinew_boost.toml macro --corner ss_cold,ff_hot -j 2` on 2026-12-24, on an 8-core machine with two other runs beside them, with the Sparse solver, gear and reltol 1e-3:
+The top netlist holds 3,592 MOS devices: 2,168 in the 271 cells (256 data, 15 replica) and 1,424 in the periphery. The macro bench runs 81 cycles at 50 MHz: power-up, reset, calibration, 32 writes and 32 reads. Both runs below used one ngspice thread each, from `signoff sim signoff/sinew_boost.toml macro --corner ss_cold,ff_hot -j 2` on 2026-12-24, on an 8-core machine with two to four other runs beside them, with the Sparse solver, gear and reltol 1e-3:
 
 | Corner | Newton iterations | Time points | Analysis time |
 |---|---|---|---|
@@ -155,7 +155,7 @@ After all four, a macro run takes 29 to 35 minutes, and at ss_cold still more th
 
 The clean-clone `.ci/run` of 2026-12-24, with KLU and an empty HOME, took 63.5 minutes on 8 cores and 378 CPU-minutes, and ended SIGNOFF OPEN. Its ten macro runs took 29.0 (ff_hot) to 34.2 minutes (ss_cold) each, 320 CPU-minutes together, with eight runs sharing the machine; the two active runs took 11 to 12 minutes each. A macro run at ss_cold thus still exceeds the plan's 30 minutes.
 
-Before KLU, `signoff run signoff/sinew_boost.toml -j 8` of 2026-12-24 took 89 minutes on 8 cores and 488 CPU-minutes. Both are over the budget of 200 CPU-minutes (35 minutes on eight cores), and `ci_cpu` in `signoff/pending` says so. The macro bench takes most of it, and runs ten times rather than five: rows `function`, `function_tt`, `ready` and `cal_guard` take each corner's own Va of 0.9 V, while `access` and `access_fast` name `va = 0.9`, the same value, and signoff runs the two as separate points.
+Before KLU, `signoff run signoff/sinew_boost.toml -j 8` of 2026-12-24 took 89 minutes on 8 cores and 488 CPU-minutes. Both whole runs are over the budget of 200 CPU-minutes (35 minutes on eight cores), and `ci_cpu` in `signoff/pending` says so. The macro bench takes most of it, and runs ten times rather than five: rows `function`, `function_tt`, `ready` and `cal_guard` take each corner's own Va of 0.9 V, while `access` and `access_fast` name `va = 0.9`, the same value, and signoff runs the two as separate points.
 
 ## Repository
 
