@@ -32,23 +32,8 @@ Xcontrol clk high high addr0 low low low low low low low low low low low low low
 + pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 rd_ph wr_ph rrd_l code_l0 code_l1 code_l2 pre_n wr_en sae_d din_l0 din_l1 din_l2 din_l3 din_l4 din_l5 din_l6 din_l7 din_l8 din_l9 din_l10 din_l11 din_l12 din_l13 din_l14 din_l15 va 0 control
 Xdecoder pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 rd_ph wr_ph rrd_l rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rrwl wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwl_done va vmax 0 row_decoder
 
-* rows 0 and 1 carry the access gates of their 16 cells; other loads are gate and wire estimates
-Xcell0 wwl0 0 va va va q0 qb0 va 0 bitcell8t
-Xcell1 wwl0 0 va va va q1 qb1 va 0 bitcell8t
-Xcell2 wwl0 0 va va va q2 qb2 va 0 bitcell8t
-Xcell3 wwl0 0 va va va q3 qb3 va 0 bitcell8t
-Xcell4 wwl0 0 va va va q4 qb4 va 0 bitcell8t
-Xcell5 wwl0 0 va va va q5 qb5 va 0 bitcell8t
-Xcell6 wwl0 0 va va va q6 qb6 va 0 bitcell8t
-Xcell7 wwl0 0 va va va q7 qb7 va 0 bitcell8t
-Xcell8 wwl0 0 va va va q8 qb8 va 0 bitcell8t
-Xcell9 wwl0 0 va va va q9 qb9 va 0 bitcell8t
-Xcell10 wwl0 0 va va va q10 qb10 va 0 bitcell8t
-Xcell11 wwl0 0 va va va q11 qb11 va 0 bitcell8t
-Xcell12 wwl0 0 va va va q12 qb12 va 0 bitcell8t
-Xcell13 wwl0 0 va va va q13 qb13 va 0 bitcell8t
-Xcell14 wwl0 0 va va va q14 qb14 va 0 bitcell8t
-Xcell15 wwl0 0 va va va q15 qb15 va 0 bitcell8t
+* row 0 and the other loads as in the level_shifter bench; row 1 also carries its 16 cells
+.include $ROOT/benches/row_loads.inc
 Xcellb0 wwl1 0 va va va r0 rb0 va 0 bitcell8t
 Xcellb1 wwl1 0 va va va r1 rb1 va 0 bitcell8t
 Xcellb2 wwl1 0 va va va r2 rb2 va 0 bitcell8t
@@ -65,59 +50,6 @@ Xcellb12 wwl1 0 va va va r12 rb12 va 0 bitcell8t
 Xcellb13 wwl1 0 va va va r13 rb13 va 0 bitcell8t
 Xcellb14 wwl1 0 va va va r14 rb14 va 0 bitcell8t
 Xcellb15 wwl1 0 va va va r15 rb15 va 0 bitcell8t
-Cwwl0 wwl0 0 10f
-Crwl0 rwl0 0 10f
-Cwwl1 wwl1 0 10f
-Crwl1 rwl1 0 10f
-Cwwl2 wwl2 0 10f
-Crwl2 rwl2 0 10f
-Cwwl3 wwl3 0 10f
-Crwl3 rwl3 0 10f
-Cwwl4 wwl4 0 10f
-Crwl4 rwl4 0 10f
-Cwwl5 wwl5 0 10f
-Crwl5 rwl5 0 10f
-Cwwl6 wwl6 0 10f
-Crwl6 rwl6 0 10f
-Cwwl7 wwl7 0 10f
-Crwl7 rwl7 0 10f
-Cwwl8 wwl8 0 10f
-Crwl8 rwl8 0 10f
-Cwwl9 wwl9 0 10f
-Crwl9 rwl9 0 10f
-Cwwl10 wwl10 0 10f
-Crwl10 rwl10 0 10f
-Cwwl11 wwl11 0 10f
-Crwl11 rwl11 0 10f
-Cwwl12 wwl12 0 10f
-Crwl12 rwl12 0 10f
-Cwwl13 wwl13 0 10f
-Crwl13 rwl13 0 10f
-Cwwl14 wwl14 0 10f
-Crwl14 rwl14 0 10f
-Cwwl15 wwl15 0 10f
-Crwl15 rwl15 0 10f
-Crrwl rrwl 0 10f
-Cwwl_done wwl_done 0 10f
-Cpre_n pre_n 0 25f
-Cwr_en wr_en 0 20f
-Csae_d sae_d 0 20f
-Cdin_l0 din_l0 0 2f
-Cdin_l1 din_l1 0 2f
-Cdin_l2 din_l2 0 2f
-Cdin_l3 din_l3 0 2f
-Cdin_l4 din_l4 0 2f
-Cdin_l5 din_l5 0 2f
-Cdin_l6 din_l6 0 2f
-Cdin_l7 din_l7 0 2f
-Cdin_l8 din_l8 0 2f
-Cdin_l9 din_l9 0 2f
-Cdin_l10 din_l10 0 2f
-Cdin_l11 din_l11 0 2f
-Cdin_l12 din_l12 0 2f
-Cdin_l13 din_l13 0 2f
-Cdin_l14 din_l14 0 2f
-Cdin_l15 din_l15 0 2f
 
 .control
 set num_threads=1
@@ -148,8 +80,6 @@ foreach d 1 0
   set s_hi = 0.6e-9
   set h_lo = -1e-9
   set h_hi = 0.6e-9
-  set s_time = 0
-  set h_time = 0
   foreach probe -1e-9 0.6e-9
     alterparam tl = $probe
     reset
