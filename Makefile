@@ -51,11 +51,19 @@ margins: setup all
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# Run every configuration at once, each into its own log, so CI waits for the longest alone
 signoff: all
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/ci; pids=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config, log in build/ci/$$name.log"; \
+	  signoff run $$config > build/ci/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; cat build/ci/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 pending:
