@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation only. A second reading of the plan against the specification followed. Each case below is kept with the fix adopted and the bench, row or run that shows it. A row named here belongs to ``signoff/sinew_boost.toml``; an entry marked *not built yet* stands in ``signoff/pending`` until its part exists.
+The architecture was reviewed before any circuit was drawn, by reading and hand calculation only. A second reading of the architecture against the specification followed, and a third review read the first cut with the remaining work and ran a few short decks of its cells. Each case below is kept with the fix adopted and the bench, row or run that shows it. A row named here belongs to ``signoff/sinew_boost.toml``; an entry marked *not built yet* stands in ``signoff/pending`` until its part exists.
 
 First review
 ------------
@@ -34,7 +34,7 @@ First review
      - One guard step did not cover the spread between the replica cell and the slowest of 256 data bits, and a first pass at code 7 kept no guard.
      - Serious
      - The reference cell's read driver is longer, so RRBL falls at least 35% slower than a nominal data bitline. A first pass at code 7 raises CAL_FAIL.
-     - Row ``read_slack`` (bench ``read_path``) at every corner, and its 30-sample mismatch run at ss_cold in ``make margins`` (the run of 2026-12-24 gave a slack of 1.17 to 1.94 ns with codes 3 to 6). The logic bench for the code 7 case (*not built yet*).
+     - Row ``read_slack`` (bench ``read_path``) at every corner, and row ``read_slack_mismatch``, 30 fixed-seed samples at ss_cold and sf_cold. On the schematic, ``signoff sim signoff/sinew_boost.toml read_path --corner ss_cold,sf_cold --samples 30`` of 2026-12-24 gave a slack of 1.21 to 1.80 ns at ss_cold and 0.79 to 1.28 ns at sf_cold, with kept codes 3 to 5. The logic bench for the code 7 case (*not built yet*).
    * - R5
      - Binary-weighted parallel starving devices make the delay a reciprocal of the code, which forces t0 above 3 ns.
      - Serious

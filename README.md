@@ -77,20 +77,22 @@ Worst figures over the corners and mismatch samples, from `spec/table.md` of the
 
 ## Ports
 
-| Port | Direction | Level | Function |
-|---|---|---|---|
-| CLK | in | Va | Clock, 50 MHz. The rising edge starts an access. |
-| RST_N | in | Va | Asynchronous reset, active low. Its release starts calibration. |
-| ME | in | Va | Memory enable, sampled at the rising edge |
-| WE | in | Va | 1 writes, 0 reads (with ME) |
-| ADDR[3:0] | in | Va | Word address |
-| DIN[15:0] | in | Va | Write data |
-| DOUT[15:0] | out | Va | Read data, held until the next user read |
-| READY | out | Va | Calibration done. ME is ignored while it is low. |
-| CAL_FAIL | out | Va | No code passed with a guard step |
-| CODE[2:0] | out | Va | Delay code in use |
-| CAL_BYPASS | in | Va | 1 skips calibration and uses code 4. Tied low in every bench so far. |
-| VA, VAA, VMAX, VSS | supply | | Periphery, logic and replica; data cells and bitline holders; write wordlines; ground |
+| Port | Direction | Level | Function | View that holds it |
+|---|---|---|---|---|
+| CLK | in | Va | Clock, 50 MHz. The rising edge starts an access. | both |
+| RST_N | in | Va | Asynchronous reset, active low. Its release starts calibration. | cal_ctrl |
+| ME | in | Va | Memory enable, sampled at the rising edge | sinew_boost |
+| WE | in | Va | 1 writes, 0 reads (with ME) | sinew_boost |
+| ADDR[3:0] | in | Va | Word address | sinew_boost |
+| DIN[15:0] | in | Va | Write data | sinew_boost |
+| DOUT[15:0] | out | Va | Read data, held until the next user read | sinew_boost |
+| READY | out | Va | Calibration done. ME is ignored while it is low. | cal_ctrl |
+| CAL_FAIL | out | Va | No code passed with a guard step | cal_ctrl |
+| CODE[2:0] | out | Va | Delay code in use | cal_ctrl drives it, sinew_boost takes it |
+| CAL_BYPASS | in | Va | 1 skips calibration and uses code 4 | cal_ctrl |
+| VA, VAA, VMAX, VSS | supply | | Periphery, logic and replica; data cells and bitline holders; write wordlines; ground | sinew_boost |
+
+The macro is still two views. The transistor top `sinew_boost` (`cells/sinew_boost.sp`) has CLK, ME, WE, ADDR, DIN, DOUT and the supplies, and takes ACC_EN, RRD and CODE from the calibration logic and returns RQ, the replica's captured bit, to it. The calibration logic `cal_ctrl` (`rtl/cal_ctrl.sv`) has CLK, RST_N, CAL_BYPASS, READY, CAL_FAIL and CODE. The two are joined only in the bench harnesses (`benches/macro_harness.inc` and the reduced deck), through d_cosim, so RST_N, READY, CAL_FAIL and CAL_BYPASS are pins of the bench, not of the netlist.
 
 VA and VAA must be joined outside the macro. They are separate pins so that the array current can be measured alone.
 
@@ -125,37 +127,11 @@ and the tests and sign-off (set-up included) with
 
     make test
 
-`make sim` runs power-up, reset, calibration, a checkerboard and its inverse written to all 16 words and read back, at 50 MHz. CORNER takes tt, ss, ff, sf or fs, and TEMP and VA override the corner's values. `make margins` runs hold SNM, write-wordline margin and leakage with the fixed-seed mismatch run, and the read-path mismatch run at ss_cold. `make test` builds the RTL and generated netlists, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`make sim` runs power-up, reset, calibration, a checkerboard and its inverse written to all 16 words and read back, at 50 MHz. CORNER takes tt, ss, ff, sf or fs, and TEMP and VA override the corner's values. `make margins` runs hold SNM, write-wordline margin and leakage with the fixed-seed mismatch run, and the read-path mismatch run at ss_cold and sf_cold. `make test` builds the RTL and generated netlists, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## CI
 
-`.ci/run` installs make and pip where they are missing and runs `make test`: it builds the RTL and the generated netlists, runs the Python tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. It needs no HOME of its own.
-
-### Pilot timing of the first full netlist
-
-The top netlist holds 3,592 MOS devices: 2,168 in the 271 cells (256 data, 15 replica) and 1,424 in the periphery. The macro bench runs 81 cycles at 50 MHz: power-up, reset, calibration, 32 writes and 32 reads. Both runs below used one ngspice thread each, from `signoff sim signoff/sinew_boost.toml macro --corner ss_cold,ff_hot -j 2` on 2026-12-24, on an 8-core machine with two to four other runs beside them, with the Sparse solver, gear and reltol 1e-3:
-
-| Corner | Newton iterations | Time points | Analysis time |
-|---|---|---|---|
-| ss_cold | 77,052 | 19,716 | 48.4 min |
-| ff_hot | 65,809 | 17,835 | 37.1 min |
-
-That is 34 to 38 ms an iteration, about 10 us per device per iteration, twice the figure the plan assumed.
-
-### Levers, in the plan's order
-
-1. Events per cycle: one operation a cycle and one calibration read a code; the 81 cycles hold nothing that the rows do not read. A shorter pattern would drop a write or a read of the specification's checkerboard and inverse.
-2. Devices outside the array: the DOUT loads are kit buffer inputs rather than flip-flops, the standby deck holds the array alone, and the typical rows at Va 1.2 V and 0.8 V run the 33-cycle active bench. What is left of the periphery is what the function rows exercise.
-3. `.tran` settings: gear with reltol 1e-3 in place of 1e-4. On the active bench (the same netlist, 33 cycles) at tt and Va 1.2 V, runs of 2026-12-24: reltol 1e-4 gives access 1.203 ns and 49.22 uA in 51,831 iterations; reltol 1e-3 gives 1.214 ns and 49.23 uA in 25,324 iterations. The iterations halve and access moves by 0.9%.
-4. Matrix solver: KLU in place of Sparse 1.3. Macro runs of 2026-12-24 with KLU: ss_cold 77,070 iterations in 34.6 min (48.4 min with Sparse), tt 72,310 iterations in 32.4 min; reads, access (3.631 and 2.504 ns), ready cycles and the calibrated code are the same as with Sparse. The other benches, run with KLU at one corner each, gave the figures of the Sparse runs to within 0.02%: write margin (four samples at sf_cold), hold SNM (four samples at tt), standby, delay line, level shifter, read path and input timing.
-
-After all four, a macro run takes 29 to 35 minutes, and at ss_cold still more than the plan's 30.
-
-### Whole CI
-
-The clean-clone `.ci/run` of 2026-12-24, with KLU and an empty HOME, took 63.5 minutes on 8 cores and 378 CPU-minutes, and ended SIGNOFF OPEN. Its ten macro runs took 29.0 (ff_hot) to 34.2 minutes (ss_cold) each, 320 CPU-minutes together, with eight runs sharing the machine; the two active runs took 11 to 12 minutes each. A macro run at ss_cold thus still exceeds the plan's 30 minutes.
-
-Before KLU, `signoff run signoff/sinew_boost.toml -j 8` of 2026-12-24 took 89 minutes on 8 cores and 488 CPU-minutes. Both whole runs are over the budget of 200 CPU-minutes (35 minutes on eight cores), and `ci_cpu` in `signoff/pending` says so. The macro bench takes most of it, and runs ten times rather than five: rows `function`, `function_tt`, `ready` and `cal_guard` take each corner's own Va of 0.9 V, while `access` and `access_fast` name `va = 0.9`, the same value, and signoff runs the two as separate points.
+`.ci/run` installs make and pip where they are missing and runs `make test`: it builds the RTL and the generated netlists, runs the Python tests, runs `signoff run` whole on every configuration in `signoff/` at the same time, each into its own log under `build/ci/`, prints the logs and `signoff/pending`, and ends with its wall time and CPU time. It needs no HOME of its own. The run times, and what was done to keep them down, are in `doc/simulation_time.md`.
 
 ## Repository
 
@@ -168,4 +144,4 @@ Before KLU, `signoff run signoff/sinew_boost.toml -j 8` of 2026-12-24 took 89 mi
 | `scripts/` | Netlist and stimulus writers, set-up |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/` |
 | `signoff/` | Configuration, the locked limits and the pending list |
-| `doc/` | Design review and design failures |
+| `doc/` | Design review, design failures and simulation time |

@@ -1,0 +1,33 @@
+# Simulation time
+
+The whole CI is held to 200 CPU-minutes, so that it ends within about 35 minutes on eight cores and 100 minutes on two. Its floor is a path rather than a sum: set-up, then the longest whole-macro run, then the planted faults' reruns. Both sign-off configurations therefore run at the same time, every planted fault reruns a short bench, and the mode-change cases use a reduced deck instead of another whole-macro run. A whole-macro run is held to 30 minutes on one thread; where it ran over, the events per cycle were cut first, then the devices outside the array, then the `.tran` settings, each step checked against a tighter run.
+
+## Pilot timing of the first full netlist
+
+The top netlist holds 3,592 MOS devices: 2,168 in the 271 cells (256 data, 15 replica) and 1,424 in the periphery. The macro bench runs 81 cycles at 50 MHz: power-up, reset, calibration, 32 writes and 32 reads. Both runs below used one ngspice thread each, from `signoff sim signoff/sinew_boost.toml macro --corner ss_cold,ff_hot -j 2` on 2026-12-24, on an 8-core machine with two to four other runs beside them, with the Sparse solver, gear and reltol 1e-3:
+
+| Corner | Newton iterations | Time points | Analysis time |
+|---|---|---|---|
+| ss_cold | 77,052 | 19,716 | 48.4 min |
+| ff_hot | 65,809 | 17,835 | 37.1 min |
+
+That is 34 to 38 ms an iteration, about 10 us per device per iteration, twice the 4.7 us that a lone sg13_lv device costs.
+
+## Steps taken
+
+1. Events per cycle: one operation a cycle and one calibration read a code. The 81 cycles hold nothing that the rows do not read. A shorter pattern would drop a write or a read of the checkerboard and its inverse.
+2. Devices outside the array: the DOUT loads are kit buffer inputs rather than flip-flops, the standby deck holds the array alone, and the typical rows at Va 1.2 V and 0.8 V run the 33-cycle active bench. What is left of the periphery is what the function rows exercise.
+3. `.tran` settings: gear with reltol 1e-3 in place of 1e-4. On the active bench (the same netlist, 33 cycles) at tt and Va 1.2 V, runs of 2026-12-24: reltol 1e-4 gives access 1.203 ns and 49.22 uA in 51,831 iterations, and reltol 1e-3 gives 1.214 ns and 49.23 uA in 25,324 iterations. The iterations halve and access moves by 0.9%.
+4. Matrix solver: KLU in place of Sparse 1.3. Macro runs of 2026-12-24 with KLU: ss_cold 77,070 iterations in 34.6 min (48.4 min with Sparse), tt 72,310 iterations in 32.4 min. Reads, access (3.631 and 2.504 ns), ready cycles and the calibrated code are the same as with Sparse. The other benches, run with KLU at one corner each, gave the figures of the Sparse runs to within 0.02%: write margin (four samples at sf_cold), hold SNM (four samples at tt), standby, delay line, level shifter, read path and input timing.
+
+After all four, a macro run took 29 to 35 minutes, and at ss_cold still more than 30.
+
+## Whole CI
+
+| Run of 2026-12-24 | Macro runs | Wall time on 8 cores | CPU-minutes |
+|---|---|---|---|
+| `signoff run signoff/sinew_boost.toml -j 8`, Sparse | 10 | 89 min | 488 |
+| Clean-clone `.ci/run`, KLU, empty HOME | 10 | 63.5 min | 378 |
+| Clean-clone `.ci/run`, KLU, empty HOME, shared row-decoder loads | 10 | 60.6 min | 374 |
+
+In these three runs the macro bench ran ten times rather than five, because rows `access` and `access_fast` named `va = 0.9`, a corner's own value, and signoff ran that as a separate point. Its ten runs took 29.0 (ff_hot) to 34.2 minutes (ss_cold) each and 320 CPU-minutes together, with eight runs sharing the machine, and the two active runs took 11 to 12 minutes each. The locked rows no longer carry that `at`, so the macro bench runs once a corner.
