@@ -5,6 +5,7 @@ CORNER ?= tt
 TEMP ?=
 VA ?= 0.9
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 CORNER_NAME_tt = tt
 CORNER_NAME_ss = ss_cold
@@ -14,11 +15,11 @@ CORNER_NAME_fs = fs_hot
 corner_name = $(or $(CORNER_NAME_$(CORNER)),$(CORNER))
 at_list = va=$(VA)$(if $(TEMP), --at temp=$(TEMP))
 
-GENERATED = cells/row_decoder.sp cells/sinew_boost.sp benches/macro_stimulus.inc benches/active_stimulus.inc benches/standby.sp
+GENERATED = cells/row_decoder.sp cells/sinew_boost.sp benches/wire_loads.inc benches/macro_stimulus.inc benches/active_stimulus.inc benches/standby.sp
 
-.PHONY: all setup rtl generated sim margins test pytest signoff pending clean
+.PHONY: all setup rtl generated layout lvs sim margins test pytest signoff pending clean
 
-all: rtl generated
+all: rtl generated layout
 
 setup:
 	bash scripts/setup.sh
@@ -37,6 +38,14 @@ generated: scripts/make_row_decoder.py scripts/make_top.py scripts/make_stimulus
 	$(PYTHON) scripts/make_stimulus.py
 	$(PYTHON) scripts/make_standby.py
 
+# Draw the data column, then check it and extract it
+layout:
+	$(PYTHON_EXE) layout/data_column.py
+
+lvs: layout
+	signoff extract signoff/data_column.toml data_column
+	signoff run signoff/data_column.toml --only drc,lvs,pex
+
 # Whole macro: power-up, calibration, checkerboard and inverse
 sim: setup all
 	signoff sim $(CONFIG) macro --corner $(corner_name) --at $(at_list)
@@ -46,7 +55,7 @@ margins: setup all
 	signoff sim $(CONFIG) hold_snm
 	signoff sim $(CONFIG) write_margin
 	signoff sim $(CONFIG) standby --corner ff_hot
-	signoff sim $(CONFIG) read_path --corner ss_cold --samples 30
+	signoff sim $(CONFIG) read_path --corner ss_cold,sf_cold --samples 30
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

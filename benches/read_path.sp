@@ -31,13 +31,12 @@ Xcolumn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 Xload dout_q dout vbench 0 sg13g2_buf_1
 Cdout dout 0 5f
 
-* wire estimates as at the top level, and 15 more read gates on each wordline
-Crbl rbl 0 6f
-Crrbl rrbl 0 6f
-Cwbl wbl 0 6f
-Cwblb wblb 0 6f
-Crwl rwl5 0 10f
-Crrwl rrwl 0 10f
+* wire loads as at the top level, and the other 15 columns' read gates and
+* wire on RWL5; the drawn column holds its own bitlines
+.include $ROOT/benches/wire_loads.inc
+Crrbl rrbl 0 {c_rrbl}
+Crwl rwl5 0 {c_rwl_others}
+Crrwl rrwl 0 {c_rrwl}
 XMRWL_LOAD0 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
 XMRWL_LOAD1 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
 XMRWL_LOAD2 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u

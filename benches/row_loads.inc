@@ -1,5 +1,7 @@
 * Row-decoder loads shared by the level_shifter and input_timing benches: row 0
-* carries the access gates of its 16 cells; other loads are gate and wire estimates
+* carries the access gates of its 16 cells; other loads are gate and wire estimates,
+* the wordline wires as long as a row of 16 drawn columns
+.include $ROOT/benches/wire_loads.inc
 Xcell0 wwl0 0 va va va q0 qb0 va 0 bitcell8t
 Xcell1 wwl0 0 va va va q1 qb1 va 0 bitcell8t
 Xcell2 wwl0 0 va va va q2 qb2 va 0 bitcell8t
@@ -16,40 +18,40 @@ Xcell12 wwl0 0 va va va q12 qb12 va 0 bitcell8t
 Xcell13 wwl0 0 va va va q13 qb13 va 0 bitcell8t
 Xcell14 wwl0 0 va va va q14 qb14 va 0 bitcell8t
 Xcell15 wwl0 0 va va va q15 qb15 va 0 bitcell8t
-Cwwl0 wwl0 0 10f
-Crwl0 rwl0 0 10f
-Cwwl1 wwl1 0 10f
-Crwl1 rwl1 0 10f
-Cwwl2 wwl2 0 10f
-Crwl2 rwl2 0 10f
-Cwwl3 wwl3 0 10f
-Crwl3 rwl3 0 10f
-Cwwl4 wwl4 0 10f
-Crwl4 rwl4 0 10f
-Cwwl5 wwl5 0 10f
-Crwl5 rwl5 0 10f
-Cwwl6 wwl6 0 10f
-Crwl6 rwl6 0 10f
-Cwwl7 wwl7 0 10f
-Crwl7 rwl7 0 10f
-Cwwl8 wwl8 0 10f
-Crwl8 rwl8 0 10f
-Cwwl9 wwl9 0 10f
-Crwl9 rwl9 0 10f
-Cwwl10 wwl10 0 10f
-Crwl10 rwl10 0 10f
-Cwwl11 wwl11 0 10f
-Crwl11 rwl11 0 10f
-Cwwl12 wwl12 0 10f
-Crwl12 rwl12 0 10f
-Cwwl13 wwl13 0 10f
-Crwl13 rwl13 0 10f
-Cwwl14 wwl14 0 10f
-Crwl14 rwl14 0 10f
-Cwwl15 wwl15 0 10f
-Crwl15 rwl15 0 10f
-Crrwl rrwl 0 10f
-Cwwl_done wwl_done 0 10f
+Cwwl0 wwl0 0 {c_wwl}
+Crwl0 rwl0 0 {c_rwl}
+Cwwl1 wwl1 0 {c_wwl}
+Crwl1 rwl1 0 {c_rwl}
+Cwwl2 wwl2 0 {c_wwl}
+Crwl2 rwl2 0 {c_rwl}
+Cwwl3 wwl3 0 {c_wwl}
+Crwl3 rwl3 0 {c_rwl}
+Cwwl4 wwl4 0 {c_wwl}
+Crwl4 rwl4 0 {c_rwl}
+Cwwl5 wwl5 0 {c_wwl}
+Crwl5 rwl5 0 {c_rwl}
+Cwwl6 wwl6 0 {c_wwl}
+Crwl6 rwl6 0 {c_rwl}
+Cwwl7 wwl7 0 {c_wwl}
+Crwl7 rwl7 0 {c_rwl}
+Cwwl8 wwl8 0 {c_wwl}
+Crwl8 rwl8 0 {c_rwl}
+Cwwl9 wwl9 0 {c_wwl}
+Crwl9 rwl9 0 {c_rwl}
+Cwwl10 wwl10 0 {c_wwl}
+Crwl10 rwl10 0 {c_rwl}
+Cwwl11 wwl11 0 {c_wwl}
+Crwl11 rwl11 0 {c_rwl}
+Cwwl12 wwl12 0 {c_wwl}
+Crwl12 rwl12 0 {c_rwl}
+Cwwl13 wwl13 0 {c_wwl}
+Crwl13 rwl13 0 {c_rwl}
+Cwwl14 wwl14 0 {c_wwl}
+Crwl14 rwl14 0 {c_rwl}
+Cwwl15 wwl15 0 {c_wwl}
+Crwl15 rwl15 0 {c_rwl}
+Crrwl rrwl 0 {c_rrwl}
+Cwwl_done wwl_done 0 {c_wwl}
 Cpre_n pre_n 0 25f
 Cwr_en wr_en 0 20f
 Csae_d sae_d 0 20f

@@ -3,6 +3,8 @@
 
 import os
 
+from make_top import WIRE_LOADS_FF
+
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 WORDS = 16
 BITS = 16
@@ -35,17 +37,13 @@ def main():
     ]
     for bit in range(BITS):
         lines.append(f"Xcolumn{bit} {wordlines} pre_n low low low dout{bit} rbl{bit} wbl{bit} wblb{bit} va vaa 0 data_column")
-    lines += ["", "* wire estimates, as at the top level"]
-    for bit in range(BITS):
-        lines.append(f"Crbl{bit} rbl{bit} 0 6f")
-        lines.append(f"Cwbl{bit} wbl{bit} 0 6f")
-        lines.append(f"Cwblb{bit} wblb{bit} 0 6f")
-    lines.append("Crrbl rrbl 0 6f")
-    for word in range(WORDS):
-        lines.append(f"Crwl{word} rwl{word} 0 10f")
-        lines.append(f"Cwwl{word} wwl{word} 0 10f")
-    lines.append("Crrwl rrwl 0 10f")
-    lines.append("Cwwl_done wwl_done 0 10f")
+    lines += [
+        "",
+        "* wire loads of the replica lines and the dummy row, as at the top level",
+        f"Crrbl rrbl 0 {WIRE_LOADS_FF['c_rrbl']:.1f}f",
+        f"Crrwl rrwl 0 {WIRE_LOADS_FF['c_rrwl']:.1f}f",
+        f"Cwwl_done wwl_done 0 {WIRE_LOADS_FF['c_wwl']:.1f}f",
+    ]
 
     # Set a checkerboard: cell (word, bit) holds (word + bit) mod 2
     lines += ["", "* checkerboard"]
