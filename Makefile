@@ -17,7 +17,7 @@ at_list = va=$(VA)$(if $(TEMP), --at temp=$(TEMP))
 
 GENERATED = cells/row_decoder.sp cells/sinew_boost.sp benches/wire_loads.inc benches/macro_stimulus.inc benches/active_stimulus.inc benches/standby.sp
 
-.PHONY: all setup rtl generated layout lvs sim margins test pytest signoff pending clean
+.PHONY: all setup rtl generated layout lvs sim margins crossings test pytest signoff pending clean
 
 all: rtl generated layout
 
@@ -56,6 +56,10 @@ margins: setup all
 	signoff sim $(CONFIG) write_margin
 	signoff sim $(CONFIG) standby --corner ff_hot
 	signoff sim $(CONFIG) read_path --corner ss_cold,sf_cold --samples 30
+
+# Short benches at the crossings of the operating range, outside CI
+crossings: setup all
+	bash scripts/run_crossings.sh
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

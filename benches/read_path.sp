@@ -70,7 +70,6 @@ let half = @vva[dc] / 2
 set half = "$&half"
 set first = -1
 set kept = -1
-set slack = 0
 set data_ok = 0
 
 * step the code up until the replica passes, then time the kept code
@@ -98,7 +97,10 @@ end
 
 echo "cal_first_pass = $first"
 echo "cal_code = $kept"
-echo "read_slack_ns = $slack"
+* print no slack when no code was kept, so the slack rows fail
+if $kept ge 0
+  echo "read_slack_ns = $slack"
+end
 echo "data_read_ok = $data_ok"
 .endc
 .end

@@ -15,7 +15,8 @@ XMPRESET XP XN VMAX VMAX sg13_lv_pmos w=0.4u l=0.13u
 
 * Drive the write wordline
 * The wider nmos lets WWL start to fall while XN is still rising through the narrow load.
-* Together they move 32 write access gates and 10 fF of wire in about 0.1 ns.
+* Together they take 32 write access gates and the 30 fF row wire from 10% to 90% of Vmax
+* in about 0.2 ns at tt.
 XMPDRIVE WWL XN VMAX VMAX sg13_lv_pmos w=1.6u l=0.13u
 XMNDRIVE WWL XN VSS VSS sg13_lv_nmos w=2.4u l=0.13u
 .ends

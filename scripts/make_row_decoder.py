@@ -79,7 +79,7 @@ def main():
         add(f"XPBR{j} RD_PH PB{j} PBR_B{j} VA VSS row_decoder_nand2 wn={u(sizes['pbr_n'])} wp={u(sizes['pbr_p'])}")
     add("")
     add("* Drive the read wordlines")
-    add("* The pmos stack charges 16 read gates and 10 fF of wire, and the nmos only holds the line low")
+    add("* The pmos stack charges 16 read gates and the row's wire, and the nmos only holds the line low")
     for i in range(16):
         add(f"XRWL{i} PBR_B{i//4} PA_B{i%4} RWL{i} VA VSS row_decoder_nor2 wn={u(sizes['rwl_n'])} wp={u(sizes['rwl_p'])}")
     add("")
@@ -108,7 +108,7 @@ def main():
     add("")
     add("* Load the dummy wordline")
     add("* 32 write access gates as in a data row, with drain and source grounded to draw no current.")
-    add("* The 10 fF wire estimate of the dummy line is added at the top level, as on the real wordlines.")
+    add("* The wire of the dummy line, as long as a real row, is added at the top level.")
     for k in range(32):
         add(f"XMDUMMY{k} VSS WWL_DONE VSS VSS sg13_lv_nmos w=0.2u l=0.13u")
     add(".ends")

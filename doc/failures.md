@@ -21,3 +21,11 @@ The dummy row's load was first one device with 32 fingers. It came out about 5% 
 ## Skewed sense trip capped below the target
 
 A longer NMOS in the sense inverter lowered its trip point instead of raising it, because the threshold of this kit's NMOS drops with length. The trip is capped near Va less the PMOS threshold (0.46 to 0.53 V across corners). The sense now uses two stacked minimum NMOS under a 0.60 um PMOS.
+
+## Delay step below its row with Va at Vmax
+
+At the crossings with Va = Vmax (doc/crossings.md), the smallest step of the delay line is 0.075 ns at ff_hot and 1.26 V, 0.073 ns at sf_cold and 1.26 V, and 0.087 ns at tt and 1.2 V, under the 0.1 ns that row delay_step_min holds at Va 0.9 V. A step is one starved stage's gate delay, which moves 3.5 times over the operating range, while the step rows allow a window of 3 times. No sizing holds both ends, so nothing was changed. The data read speeds up with Va by about as much, so calibration still keeps code 5 or 6 there and the read slack stays 0.51 to 0.86 ns. Row read_slack_high_va keeps the case in CI at sf_cold and ff_hot.
+
+## Read slack printed when no code was kept
+
+The read_path bench started its slack at zero, so a calibration that kept no code (first pass at 7, or none) printed a slack of 0 and met rows read_slack and read_slack_mismatch. No run failed this way. The bench now prints no slack unless a code was kept, and a missing figure fails its row.
