@@ -13,6 +13,11 @@ XMNRESET XP IN_B VSS VSS sg13_lv_nmos w=2.4u l=0.13u
 XMPSET XN XP VMAX VMAX sg13_lv_pmos w=0.4u l=0.13u
 XMPRESET XP XN VMAX VMAX sg13_lv_pmos w=0.4u l=0.13u
 
+* Keep the write wordline low while Va is down
+* With Vmax up and Va at 0 neither pull-down is on, and both shifter nodes float
+* half-way, which leaves WWL near Vmax. A weak always-on pmos pulls XN up then.
+XMPKEEP XN VSS VMAX VMAX sg13_lv_pmos w=0.15u l=2.0u
+
 * Drive the write wordline
 * The wider nmos lets WWL start to fall while XN is still rising through the narrow load.
 * Together they take 32 write access gates and the 30 fF row wire from 10% to 90% of Vmax
