@@ -28,23 +28,12 @@ Xbuf_d13 din13 din13_src vbench 0 sg13g2_buf_1
 Xbuf_d14 din14 din14_src vbench 0 sg13g2_buf_1
 Xbuf_d15 din15 din15_src vbench 0 sg13g2_buf_1
 
-* calibration logic in Icarus, bridged at Va with 10 ps edges into kit buffers on the macro supply
+* calibration logic, bypass off
 VBYPASS bypass 0 0
-.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_ctrl_cosim.vvp"]
-.model to_logic adc_bridge in_low={va/2} in_high={va/2} rise_delay=10p fall_delay=10p
-.model from_logic dac_bridge out_low=0 out_high={va} t_rise=10p t_fall=10p
-Ato_logic [bypass rq rst_n clk] [d_bypass d_rq d_rst_n d_clk] to_logic
-Acal [d_bypass d_rq d_rst_n d_clk] [d_fail d_ready d_acc_en d_rrd d_code2 d_code1 d_code0] cal_logic
-Afrom_logic [d_fail d_ready d_acc_en d_rrd d_code2 d_code1 d_code0] [l_fail l_ready l_acc_en l_rrd l_code2 l_code1 l_code0] from_logic
-Xbuf_fail cal_fail l_fail va 0 sg13g2_buf_1
-Xbuf_ready ready l_ready va 0 sg13g2_buf_1
-Xbuf_acc acc_en l_acc_en va 0 sg13g2_buf_1
-Xbuf_rrd rrd l_rrd va 0 sg13g2_buf_1
-Xbuf_c2 code2 l_code2 va 0 sg13g2_buf_1
-Xbuf_c1 code1 l_code1 va 0 sg13g2_buf_1
-Xbuf_c0 code0 l_code0 va 0 sg13g2_buf_1
+.include $ROOT/benches/cal_logic.inc
 
-* macro
+* macro, its top netlist included here so that the drawn column inside it is simulated
+.include $ROOT/cells/sinew_boost.sp
 Xmacro clk me we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + acc_en rrd code0 code1 code2 rq

@@ -29,7 +29,7 @@ First review
      - The replica bitline and wordline were lighter than a data column's, so the calibrated SAE fired before a data bitline crossed the trip.
      - Serious
      - The replica column has the data column's devices on RRBL, 15 dummy read gates plus the reference on RRWL, and the same top-level wire estimates.
-     - Rows ``function`` and ``access`` at every corner. On the extracted columns once the layout exists (*not built yet*).
+     - Rows ``function`` and ``access`` at every corner on the extracted data column. The replica's RRBL and RRWL carry the wiring that the column's extraction gives a data RBL and a row's RWL (``doc/layout.md``), and row ``read_slack_mismatch`` holds the slowest data bit against the calibrated SAE.
    * - R4
      - One guard step did not cover the spread between the replica cell and the slowest of 256 data bits, and a first pass at code 7 kept no guard.
      - Serious
@@ -49,17 +49,17 @@ First review
      - Bisecting the shifter's own rail turns the pass region into a window, and a four times wider cross-coupled pmos could not move the margin.
      - Serious
      - The write is proven at the full rail first, a trial passes only if WWL reached 95% of its rail and the cell held afterwards, and the shifter fault is aimed at the CLK-to-WWL row.
-     - ``write_margin`` and row ``clk_to_wwl``. The planted shifter fault (*not built yet*).
+     - ``write_margin`` and row ``clk_to_wwl``. The planted fault ``shifter_pmos`` fails ``clk_to_wwl`` at sf_cold (2.03 ns against 1.5 ns, ``signoff sim`` on a patched copy, 2026-12-24).
    * - R8
      - Calibration reads fired SAE into every data flop and overwrote DOUT.
      - Minor
      - The data columns take SAE_D, which control passes on user reads only.
-     - A macro run with reads after a second reset (*not built yet*).
+     - Rows ``second_reset_reads``, ``second_reset_hold`` and ``second_reset_cal`` on the reduced deck (bench ``second_reset``, ss_cold and ff_hot).
    * - R9
      - A reset during a write could cut the wordline inside the cell's flip.
      - Minor
      - ACC_EN enters through the input latches, so a started access completes.
-     - A reset in the middle of a write (*not built yet*).
+     - Rows ``reset_write``, ``reset_write_cell`` and ``reset_write_wordline`` on the reduced deck (bench ``reset_write``, ss_cold and ff_hot), RST_N falling across a write's high phase.
    * - R10
      - The standby and active budgets equalled their limits, and I(VAA) included the replica.
      - Minor
@@ -108,3 +108,91 @@ Second review
      - Serious
      - Setup 1.0 ns and hold 0.2 ns are stated in the README's port table. A slow input inverter in each latch keeps the hold it needs negative. The macro bench launches its inputs 0.2 ns after the clock edge, and cal_ctrl's outputs leave 10 ps after it through kit buffers.
      - Rows ``input_setup`` and ``input_hold`` (bench ``input_timing``, every corner), and ``function`` and ``function_tt``.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A planted fault in the data cell's read driver could not be caught. Once the column is drawn, every bench simulates its extracted netlist, so a patch to the bitcell reaches only the replica's dummies and the one-cell benches, and even on the schematic the slower data bit still leads the replica.
+     - Serious
+     - The planted fault that must move the model is the replica reference's read driver drawn at l = 0.16 um instead of 1.6 um. The replica stays a schematic, so the patch reaches every bench, and its sense time falls below t0 at ss_cold.
+     - The model rows on the replica-to-data ratio and the first passing code at ss_cold, with that fault (*not built yet*).
+   * - T2
+     - The agreement row alone could not see the model's bitline equations, because replica and data discharge enter the model's access only through the code, and a replica time 25% off moves access by 7 to 13%.
+     - Serious
+     - The model bench also holds the model's first passing code equal to the transistors' and its replica time within 10% of theirs, at every corner and once at Va = Vmax.
+     - Those rows on the model bench (*not built yet*).
+   * - T3
+     - CI's floor is a serial path, not the total CPU over eight cores. One configuration ran after the other and the faults after the rows, so the path was 35 to 45 minutes.
+     - Serious
+     - Both configurations run at the same time, every planted fault reruns a short bench, and the mode-change cases run on a reduced deck rather than another whole-macro run.
+     - The clean-clone CI time in ``doc/simulation_time.md`` and the ``ci_cpu`` row of ``signoff/pending`` while it is over.
+   * - T4
+     - The logic bench could not get each corner's parameters, because it runs at one corner and benches share no results.
+     - Serious
+     - The logic bench uses typed parameter sets named for the case they make (first pass 0, 3, 6, 7 and none). Each corner's own parameters reach cal_ctrl inside the model bench.
+     - ``logic_bench`` and the model bench's code rows (*not built yet*).
+   * - T5
+     - cal_ctrl cleared CODE, ACC_EN and RRD as soon as RST_N fell, so a reset just before a rising edge moved them inside the input latches' setup window and could cut a write's wordline short.
+     - Serious
+     - READY and CAL_FAIL still clear at once, but CODE, ACC_EN and RRD clear only at the next rising edge.
+     - Rows ``reset_write``, ``reset_write_cell`` and ``reset_write_wordline`` (bench ``reset_write``, ss_cold and ff_hot), RST_N falling 0.5 to 0.1 ns before a write's edge and across its high phase.
+
+Cases found while closing the corners
+-------------------------------------
+
+These came up while the data column was drawn and the mode changes and crossings were run. Each is described in ``doc/failures.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - d_cosim delayed the logic's outputs by 1 ns, which hid a reset landing near an edge.
+     - Serious
+     - Both harnesses share one d_cosim model with a 100 ps delay.
+     - The ``reset_write`` rows, which failed one sweep point with the old logic at this delay.
+   * - U2
+     - With Vmax up and Va down, every write wordline sat at 0.9 to 1.24 V.
+     - Minor
+     - A weak always-on pmos in each level shifter holds its inner node at Vmax.
+     - Row ``power_up_ramp_wordlines`` in both supply orders at sf_cold and ff_hot.
+   * - U3
+     - The first drawn column carried about 15 fF of wiring on RBL, and RWL to sense took 1.47 ns at ss_cold.
+     - Serious
+     - The read port sits beside the core, and RBL runs alone on Metal4 with a grounded shield toward the next column.
+     - Row ``column_read`` in ``signoff/data_column.toml`` at ss_cold.
+   * - U4
+     - The whole-macro benches simulated the schematic column, because the top netlist was listed as a cell and hid the drawn column inside it.
+     - Serious
+     - The benches include the top netlist, and only leaf blocks are listed.
+     - The macro and active rows, whose decks hold the extracted column.
+   * - U5
+     - The read-path bench printed a slack of zero when calibration kept no code, which met the slack rows.
+     - Minor
+     - The bench prints no slack unless a code was kept, so the rows fail.
+     - Rows ``read_slack``, ``read_slack_mismatch`` and ``read_slack_high_va``.
+   * - U6
+     - With Va at Vmax the smallest delay step falls to 0.073 ns, under the 0.1 ns that the step row holds at Va 0.9 V.
+     - Minor
+     - None. The read speeds up with Va by as much, and calibration keeps code 5 or 6 with 0.51 to 0.86 ns of slack (``doc/crossings.md``).
+     - Row ``read_slack_high_va`` at sf_cold and ff_hot.
+   * - U7
+     - The reduced-deck benches allowed calibration only up to a first pass at code 3, and the drawn column moved it to 4.
+     - Minor
+     - The benches wait for a first pass up to code 6 before the user accesses.
+     - The ``second_reset``, ``power_up`` and ``dvs_ramp`` rows.

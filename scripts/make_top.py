@@ -21,6 +21,7 @@ WIRE_LOADS_FF = {
     "c_rwl": BITS * RWL_COLUMN_FF,
     "c_wwl": BITS * WWL_COLUMN_FF,
     "c_rwl_others": (BITS - 1) * RWL_COLUMN_FF,
+    "c_wwl_others": (BITS - 1) * WWL_COLUMN_FF,
 }
 
 

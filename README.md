@@ -113,11 +113,25 @@ A read raises the selected RWL and the replica wordline RRWL together. A cell ho
 
 A write raises the selected WWL to Vmax for the high phase while the write drivers pull one write bitline of each column to ground. A dummy row falls with the real wordlines, and its output WWL_DONE holds WR_EN and keeps the input latches closed until the wordline is down.
 
-After RST_N is released (two-flop synchroniser), cal_ctrl runs one replica read a cycle from code 0 upward. A code and its read request pass through the input latches with the other inputs, so the code never changes under a read. The first passing code plus one guard step is kept and READY rises. A first pass at code 7, or none at all, raises CAL_FAIL with code 7. After a step of Va, pulse RST_N to calibrate again.
+After RST_N is released (two-flop synchroniser), cal_ctrl runs one replica read a cycle from code 0 upward. A code and its read request pass through the input latches with the other inputs, so the code never changes under a read. The first passing code plus one guard step is kept and READY rises. A first pass at code 7, or none at all, raises CAL_FAIL with code 7. With CAL_BYPASS high, READY rises on the third clock edge after the release with code 4.
+
+RST_N clears READY and CAL_FAIL at once. CODE, ACC_EN and RRD clear only at the next rising edge of CLK, about 0.1 ns after it, so they never change inside the input latches' setup window, and an access that has started always completes. Keep CLK running while RST_N is low.
+
+## Supplies and mode changes
+
+| Condition | Requirement |
+|---|---|
+| Power-up order | Either supply may come up first. Every write wordline is low once both have settled. |
+| Reset after power-up | Hold RST_N low until both supplies have settled, with CLK running. |
+| Va ramp | At most 0.3 V/us between 0.9 V and Vmax, with CLK stopped and the data held. |
+| After a Va step | Pulse RST_N to calibrate again, unless the code was calibrated at the lowest Va that will be used. The data is kept. |
+
+While Vmax is up and Va is down, a weak pmos in each level shifter holds its write wordline low.
+
 
 ## Running it
 
-The project needs the tools of this machine image on PATH: ngspice 45 with d_cosim and ivlng, Icarus Verilog, IHP SG13G2 under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the design. Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off; `SIGNOFF OPEN` means every failure is listed in `signoff/pending`.
+The project needs the tools of this machine image on PATH: ngspice 45 with d_cosim and ivlng, Icarus Verilog, KLayout's Python module in `$PYTHON_EXE` (default `/opt/eda/bin/python3`), IHP SG13G2 under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the design. Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off; `SIGNOFF OPEN` means every failure is listed in `signoff/pending`.
 
 Run the whole macro (set-up included) with
 
@@ -127,7 +141,7 @@ and the tests and sign-off (set-up included) with
 
     make test
 
-`make sim` runs power-up, reset, calibration, a checkerboard and its inverse written to all 16 words and read back, at 50 MHz. CORNER takes tt, ss, ff, sf or fs, and TEMP and VA override the corner's values. `make margins` runs hold SNM, write-wordline margin and leakage with the fixed-seed mismatch run, and the read-path mismatch run at ss_cold and sf_cold. `make test` builds the RTL and generated netlists, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`make sim` runs power-up, reset, calibration, a checkerboard and its inverse written to all 16 words and read back, at 50 MHz. CORNER takes tt, ss, ff, sf or fs, and TEMP and VA override the corner's values. `make margins` runs hold SNM, write-wordline margin and leakage with the fixed-seed mismatch run, and the read-path mismatch run at ss_cold and sf_cold. `make layout lvs` draws the data column, extracts it and runs its DRC and LVS (`doc/layout.md`). `make crossings` runs the short benches at the crossings of the operating range (`doc/crossings.md`), outside CI. `make test` builds the RTL, the generated netlists and the column's layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## CI
 

@@ -29,3 +29,23 @@ At the crossings with Va = Vmax (doc/crossings.md), the smallest step of the del
 ## Read slack printed when no code was kept
 
 The read_path bench started its slack at zero, so a calibration that kept no code (first pass at 7, or none) printed a slack of 0 and met rows read_slack and read_slack_mismatch. No run failed this way. The bench now prints no slack unless a code was kept, and a missing figure fails its row.
+
+## Calibration outputs a nanosecond late
+
+d_cosim delays every output of the logic by 1 ns unless told otherwise, and the harness set only the bridge delays. CODE, RRD and ACC_EN therefore reached the input latches about 1.1 ns after CLK, which hid a reset that lands near an edge. Both harnesses now share benches/cal_logic.inc, which sets the d_cosim delay to 100 ps. A 10 ps delay stopped ngspice with a time reversal in the Icarus shim at ss_cold, where RST_N fell within picoseconds of a clock event.
+
+## Asynchronous clear of the latched controls
+
+cal_ctrl cleared CODE, ACC_EN and RRD as soon as RST_N fell. On the reduced deck at ss_cold, with the old logic, RST_N falling 0.53 ns before a write's edge brought ACC_EN down 0.29 ns before the edge, inside the latch's setup time. The write phase lasted 1.13 ns instead of 10.1 ns, and WWL5 stayed above 90% of Vmax for only 0.96 ns, with the cell flipping 0.29 ns after WWL5 reached 90%. Those three outputs now clear at the next rising edge, and READY and CAL_FAIL still clear at once. Rows reset_write, reset_write_cell and reset_write_wordline hold the sweep at ss_cold and ff_hot.
+
+## Write wordlines near Vmax while Va is off
+
+With Vmax up and Va at 0, neither pull-down of a level shifter is driven, so both shifter nodes float half-way and every WWL and WWL_DONE sits at 0.9 to 1.24 V (1,108 mV at sf_cold, 1,233 mV at ff_hot, power_up bench). They cleared once Va passed about 0.5 V and stayed below 2.1 mV after settling, so row power_up_wordlines was met, but every access device was on while VAA rose. Each level shifter now has a weak always-on pmos (0.15/2.0 um) that pulls its inner node up to Vmax, so WWL stays low without Va. At sf_cold with Vmax first, the highest wordline during the ramp fell to 34.8 mV, and CLK to WWL moved from 0.887 to 0.893 ns. Row power_up_ramp_wordlines now holds the ramp.
+
+## Power-up ramp too fast for the solver
+
+A 20 ns Va ramp with Vmax already up stopped ngspice with "timestep too small" at sf_cold, where the 17 shifters leave their half-way state. The power_up bench ramps each supply in 200 ns.
+
+## Reset of a d_cosim run
+
+A second `tran` after `reset` in one ngspice run reports "mismatched XSPICE/co-simulator input counts: 4/0", and READY never rises, because Icarus is not restarted. A sweep with alterparam and reset can't be used with cal_ctrl, so the reset sweep runs inside one transient.
