@@ -106,7 +106,7 @@ Second review
    * - S4
      - Input setup and hold were undefined, and a bench that changes inputs at the falling edge never shows a hold failure.
      - Serious
-     - Setup 1.0 ns and hold 0.2 ns are stated in the README's port table. A slow input inverter in each latch keeps the hold it needs negative. The macro bench launches its inputs 0.2 ns after the clock edge, and cal_ctrl's outputs leave 10 ps after it through kit buffers.
+     - Setup 1.0 ns and hold 0.2 ns are stated in the README's port table. A slow input inverter in each latch keeps the hold it needs negative. The macro bench launches its inputs 0.2 ns after the clock edge, and cal_ctrl's outputs leave about 0.1 ns after it through kit buffers (1 ns before the d_cosim delay was set, case U1).
      - Rows ``input_setup`` and ``input_hold`` (bench ``input_timing``, every corner), and ``function`` and ``function_tt``.
 
 Third review
@@ -135,7 +135,7 @@ Third review
      - CI's floor is a serial path, not the total CPU over eight cores. One configuration ran after the other and the faults after the rows, so the path was 35 to 45 minutes.
      - Serious
      - Both configurations run at the same time, every planted fault reruns a short bench, and the mode-change cases run on a reduced deck rather than another whole-macro run.
-     - The clean-clone CI time in ``doc/simulation_time.md`` and the ``ci_cpu`` row of ``signoff/pending`` while it is over.
+     - The clean-clone CI of 2026-12-24 at commit 5fc4bdf took 58.8 minutes on 8 cores and 446 CPU-minutes (``doc/simulation_time.md``), still over, so ``ci_cpu`` stays in ``signoff/pending``.
    * - T4
      - The logic bench could not get each corner's parameters, because it runs at one corner and benches share no results.
      - Serious
@@ -196,3 +196,8 @@ These came up while the data column was drawn and the mode changes and crossings
      - Minor
      - The benches wait for a first pass up to code 6 before the user accesses.
      - The ``second_reset``, ``power_up`` and ``dvs_ramp`` rows.
+   * - U8
+     - On the extracted column, access at ss_cold rose from 3.63 to 6.04 ns, past the 5 ns stretch, and the active current at tt and Va 1.2 V from 49.2 to 108.6 uA, over its 60 uA budget and within 10% of the limit. The drawn periphery puts about 20 fF on each clock line of the capture flop and 34 to 38 fF on each write bitline.
+     - Serious
+     - None yet. A periphery drawn with short tracks and clock inverters sized for the drawn load are the first candidates.
+     - Rows ``access``, ``access_fast`` and ``current`` in the clean-clone CI of 2026-12-24 at commit 5fc4bdf. ``access_fast`` stands in ``signoff/pending``.

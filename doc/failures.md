@@ -49,3 +49,7 @@ A 20 ns Va ramp with Vmax already up stopped ngspice with "timestep too small" a
 ## Reset of a d_cosim run
 
 A second `tran` after `reset` in one ngspice run reports "mismatched XSPICE/co-simulator input counts: 4/0", and READY never rises, because Icarus is not restarted. A sweep with alterparam and reset can't be used with cal_ctrl, so the reset sweep runs inside one transient.
+
+## Slower read and larger current on the drawn column
+
+The first whole-macro runs on the extracted column (clean-clone CI of 2026-12-24) gave an access of 6.04 ns at ss_cold, against 3.63 ns on the schematic, and 108.6 uA at tt and Va 1.2 V, against 49.2 uA. The periphery is drawn one device a row over 70 um, with each net on a vertical track, so the capture flop's internal clock lines carry about 20 fF each and the write bitlines 34 to 38 fF. Calibration also keeps code 5 at ss_cold, one above the schematic. The binding rows are still met (8 ns and 120 uA), but the 5 ns stretch is missed. It is not mended yet.
