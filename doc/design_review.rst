@@ -34,7 +34,7 @@ First review
      - One guard step did not cover the spread between the replica cell and the slowest of 256 data bits, and a first pass at code 7 kept no guard.
      - Serious
      - The reference cell's read driver is longer, so RRBL falls at least 35% slower than a nominal data bitline. A first pass at code 7 raises CAL_FAIL.
-     - Row ``read_slack`` (bench ``read_path``) at every corner, and row ``read_slack_mismatch``, 30 fixed-seed samples at ss_cold and sf_cold. On the schematic, ``signoff sim signoff/sinew_boost.toml read_path --corner ss_cold,sf_cold --samples 30`` of 2026-12-24 gave a slack of 1.21 to 1.80 ns at ss_cold and 0.79 to 1.28 ns at sf_cold, with kept codes 3 to 5. The logic bench for the code 7 case (*not built yet*).
+     - Row ``read_slack`` (bench ``read_path``) at every corner, and row ``read_slack_mismatch``, 30 fixed-seed samples at ss_cold and sf_cold. On the extracted column, the clean-clone CI of 2026-12-24 at commit 5fc4bdf gave a slack of 1.19 to 1.92 ns at ss_cold and 0.68 to 1.22 ns at sf_cold. On the schematic, ``signoff sim signoff/sinew_boost.toml read_path --corner ss_cold,sf_cold --samples 30`` of the same day gave 1.21 to 1.80 ns and 0.79 to 1.28 ns. The logic bench for the code 7 case (*not built yet*).
    * - R5
      - Binary-weighted parallel starving devices make the delay a reciprocal of the code, which forces t0 above 3 ns.
      - Serious
@@ -201,3 +201,8 @@ These came up while the data column was drawn and the mode changes and crossings
      - Serious
      - None yet. A periphery drawn with short tracks and clock inverters sized for the drawn load are the first candidates.
      - Rows ``access``, ``access_fast`` and ``current`` in the clean-clone CI of 2026-12-24 at commit 5fc4bdf. ``access_fast`` stands in ``signoff/pending``.
+   * - U9
+     - On the extracted column, the heavier replica lines move the first passing code up. In the 30 mismatch samples at ss_cold of the same CI run, 18 kept code 6 and one kept code 7 (first pass at 6), so one more step of spread would raise CAL_FAIL.
+     - Serious
+     - None yet. A shorter t0 or a smaller step at ss_cold, or a lighter replica drawn with the column, would restore headroom.
+     - Row ``read_slack_mismatch`` (bench ``read_path``), whose samples print the kept code.

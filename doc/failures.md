@@ -53,3 +53,7 @@ A second `tran` after `reset` in one ngspice run reports "mismatched XSPICE/co-s
 ## Slower read and larger current on the drawn column
 
 The first whole-macro runs on the extracted column (clean-clone CI of 2026-12-24) gave an access of 6.04 ns at ss_cold, against 3.63 ns on the schematic, and 108.6 uA at tt and Va 1.2 V, against 49.2 uA. The periphery is drawn one device a row over 70 um, with each net on a vertical track, so the capture flop's internal clock lines carry about 20 fF each and the write bitlines 34 to 38 fF. Calibration also keeps code 5 at ss_cold, one above the schematic. The binding rows are still met (8 ns and 120 uA), but the 5 ns stretch is missed. It is not mended yet.
+
+## Calibration near the top code at ss_cold
+
+With the replica lines loaded like the drawn column's (RRBL 10.6 fF, RRWL 28.8 fF), the read_path mismatch samples at ss_cold of the clean-clone CI of 2026-12-24 kept code 6 in 18 of 30 samples and code 7 in one (first pass at 6). The nominal macro keeps code 5 there. One more step of spread would leave no guard step and raise CAL_FAIL. It is not mended yet.
