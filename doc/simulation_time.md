@@ -30,6 +30,7 @@ After all four, a macro run took 29 to 35 minutes, and at ss_cold still more tha
 | Clean-clone `.ci/run`, KLU, empty HOME | 10 | 63.5 min | 378 |
 | Clean-clone `.ci/run`, KLU, empty HOME, shared row-decoder loads | 10 | 60.6 min | 374 |
 | Clean-clone `.ci/run` at commit 5fc4bdf, extracted data column, both configurations at once | 5 | 58.8 min | 446 |
+| Clean-clone `.ci/run` at commit e54f6ae, the same design | 5 | 55.6 min | 425 |
 
 In these three runs the macro bench ran ten times rather than five, because rows `access` and `access_fast` named `va = 0.9`, a corner's own value, and signoff ran that as a separate point. Its ten runs took 29.0 (ff_hot) to 34.2 minutes (ss_cold) each and 320 CPU-minutes together, with eight runs sharing the machine, and the two active runs took 11 to 12 minutes each. The locked rows no longer carry that `at`, so the macro bench runs once a corner.
 
@@ -37,4 +38,4 @@ In these three runs the macro bench ran ten times rather than five, because rows
 
 With the data column drawn, every whole-macro run simulates sixteen extracted columns, each with 673 capacitors, 568 of them between two signal nets. In the clean-clone `.ci/run` of 2026-12-24 at commit 5fc4bdf, the five macro runs took 50.7 (ff_hot) to 57.8 minutes (ss_cold) of ngspice analysis time each, 271 CPU-minutes together, against 29 to 34 minutes on the schematic. The whole CI took 58.8 minutes on 8 cores and 446 CPU-minutes (the shell's `time`), so about 175 CPU-minutes went outside the five macro runs. Of those, the two active runs took 39 minutes of analysis time, and the reduced-deck benches (reset_write, second_reset, power_up and dvs_ramp, nine runs) 36 minutes. The other benches print no analysis time, so their share of the remaining 100 CPU-minutes, set-up and the data column's own configuration included, was not split further.
 
-The whole CI is therefore over both its 200 CPU-minutes and its 35 minutes, and `ci_cpu` in `signoff/pending` says so. The path is now set by one macro run on the extracted column. The next steps are a periphery drawn with fewer long tracks, which would also drop most of the coupling capacitors, and the real-number model for the long records.
+The second clean-clone run, at commit e54f6ae, gave the same worst figures in 55.6 minutes and 425 CPU-minutes (424 of them counted by `times` in `.ci/run`), with macro runs of 48.5 to 54.4 minutes. The whole CI is therefore over both its 200 CPU-minutes and its 35 minutes, and `ci_cpu` in `signoff/pending` says so. The path is now set by one macro run on the extracted column. The next steps are a periphery drawn with fewer long tracks, which would also drop most of the coupling capacitors, and the real-number model for the long records.
