@@ -27,34 +27,8 @@ Xcolumn wwl_low wwl_low wwl_low wwl_low wwl_low wwl_low wwl_low wwl_low
 Xload dout_q dout vbench 0 sg13g2_buf_1
 Cdout dout 0 5f
 
-* add the read gates and wire of the other 15 columns to RWL5
-.include $ROOT/benches/wire_loads.inc
-Crwl rwl5 0 {c_rwl_others}
-XMRWL_LOAD0 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD1 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD2 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD3 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD4 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD5 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD6 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD7 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD8 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD9 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD10 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD11 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD12 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD13 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD14 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-
-* store 1 in row 5 and 0 in every other row
-.ic v(xcolumn.q0)=0 v(xcolumn.qb0)={va} v(xcolumn.q1)=0 v(xcolumn.qb1)={va}
-.ic v(xcolumn.q2)=0 v(xcolumn.qb2)={va} v(xcolumn.q3)=0 v(xcolumn.qb3)={va}
-.ic v(xcolumn.q4)=0 v(xcolumn.qb4)={va} v(xcolumn.q5)={va} v(xcolumn.qb5)=0
-.ic v(xcolumn.q6)=0 v(xcolumn.qb6)={va} v(xcolumn.q7)=0 v(xcolumn.qb7)={va}
-.ic v(xcolumn.q8)=0 v(xcolumn.qb8)={va} v(xcolumn.q9)=0 v(xcolumn.qb9)={va}
-.ic v(xcolumn.q10)=0 v(xcolumn.qb10)={va} v(xcolumn.q11)=0 v(xcolumn.qb11)={va}
-.ic v(xcolumn.q12)=0 v(xcolumn.qb12)={va} v(xcolumn.q13)=0 v(xcolumn.qb13)={va}
-.ic v(xcolumn.q14)=0 v(xcolumn.qb14)={va} v(xcolumn.q15)=0 v(xcolumn.qb15)={va}
+* add the read gates and wire of the other 15 columns to RWL5, and store 1 in row 5 only
+.include $ROOT/benches/read_row5.inc
 
 .control
 set num_threads=1
