@@ -12,9 +12,13 @@ VBENCH vbench 0 pwl(0 0 5n {va})
 
 .control
 set num_threads=1
-save clk rst_n ready cal_fail rrd rq code0 code1 code2 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 i(vva) i(vvaa) i(vvmax)
+save clk rst_n ready cal_fail xmacro.rrd xmacro.rq code0 code1 code2 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 i(vva) i(vvaa) i(vvmax)
 tran 0.5n 660n
 rusage totiter traniter tranpoints time
+
+* name the calibration handshake inside the top view as the post script reads it
+let rrd = v(xmacro.rrd)
+let rq = v(xmacro.rq)
 set wr_vecnames
 set wr_singlescale
 wrdata active_waves.txt clk rst_n ready cal_fail rrd rq code0 code1 code2 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 i(vva) i(vvaa) i(vvmax)

@@ -18,7 +18,7 @@ VCLK_RUN clk_run 0 pulse(0 {va} 20n 100p 100p 9.9n 20n 8)
 VCLK_SRC clk_src clk_run pulse(0 {va} 2660n 100p 100p 9.9n 20n)
 
 * CAL_BYPASS high for the first release to save cycles, low before the reset that follows the ramp
-VBYPASS bypass 0 pwl(0 {va} 200n {va} 200.1n 0)
+VBYPASS cal_bypass 0 pwl(0 {va} 200n {va} 200.1n 0)
 
 * reset released at 30 ns, and pulsed after the ramp to recalibrate
 * The second release comes 10 ns before the edge at 2700 ns, so READY follows by the edge at

@@ -28,17 +28,16 @@ Xbuf_d13 din13 din13_src vbench 0 sg13g2_buf_1
 Xbuf_d14 din14 din14_src vbench 0 sg13g2_buf_1
 Xbuf_d15 din15 din15_src vbench 0 sg13g2_buf_1
 
-* calibration logic, bypass off
-VBYPASS bypass 0 0
-.include $ROOT/benches/cal_logic.inc
-
-* macro, its top netlist included here so that the drawn column inside it is simulated
+* macro with its calibration logic, bypass off
+* The top views are included here so that the drawn column inside them is simulated.
+VBYPASS cal_bypass 0 0
 .include $ROOT/cells/sinew_boost.sp
-Xmacro clk me we addr0 addr1 addr2 addr3
+.include $ROOT/cells/sinew_boost_macro.sp
+Xmacro clk rst_n me we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ acc_en rrd code0 code1 code2 rq
++ cal_bypass
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ va vaa vmax 0 sinew_boost
++ ready cal_fail code0 code1 code2 va vaa vmax 0 sinew_boost_macro
 
 * user registers on DOUT: a kit buffer input plus 5 fF each
 Xload0 dout_q0 dout0 vbench 0 sg13g2_buf_1

@@ -17,7 +17,7 @@ VBENCH vbench 0 pwl(0 0 {t_va} 0 {t_va + 200n} {va})
 * Until that edge cal_ctrl's flops are unknown, and its bridges drive mid-level into the
 * buffers. No wordline may rise because of that.
 VCLK_SRC clk_src 0 pulse(0 {va} 1220n 100p 100p 9.9n 20n)
-VBYPASS bypass 0 0
+VBYPASS cal_bypass 0 0
 
 * reset released after the first edge
 VRST_SRC rst_src 0 pwl(0 0 1250n 0 1250.1n {va})

@@ -1,7 +1,7 @@
 * Reduced macro harness
 
 * clock, reset and inputs through kit buffers with real edges
-* Each bench drives va, vaa, vmax, vbench, the *_src sources and bypass itself, so that it
+* Each bench drives va, vaa, vmax, vbench, the *_src sources and cal_bypass itself, so that it
 * can ramp the supplies and stop the clock.
 Xbuf_clk clk clk_src vbench 0 sg13g2_buf_4
 Xbuf_rst rst_n rst_src vbench 0 sg13g2_buf_1
@@ -17,7 +17,7 @@ Xbuf_d0 din0 din0_src vbench 0 sg13g2_buf_1
 Xbuf_drest din_rest 0 vbench 0 sg13g2_buf_2
 
 * calibration logic in Icarus through d_cosim
-.include $ROOT/benches/cal_logic.inc
+.include $ROOT/cells/cal_logic.inc
 
 * control, row decoder and sense timing as in the top level
 Xcontrol clk me we addr0 addr1 addr2 addr3

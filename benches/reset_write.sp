@@ -18,7 +18,7 @@ VBENCH vbench 0 pwl(0 0 5n {va})
 
 * clock, and CAL_BYPASS high so that READY follows three edges after each release
 VCLK_SRC clk_src 0 pulse(0 {va} 20n 100p 100p 9.9n 20n)
-VBYPASS bypass 0 {va}
+VBYPASS cal_bypass 0 {va}
 
 * first release at 30 ns, then one pulse per write of the sweep, released 15 ns after its edge
 VRST_SRC rst_src 0 pwl(0 0 30n 0 30.1n {va}

@@ -8,7 +8,7 @@ VBENCH vbench 0 pwl(0 0 5n {va})
 
 * clock and calibration
 VCLK_SRC clk_src 0 pulse(0 {va} 20n 100p 100p 9.9n 20n)
-VBYPASS bypass 0 0
+VBYPASS cal_bypass 0 0
 
 * first release at 30 ns, second reset from 335 to 350 ns
 * Each release comes 10 ns before an edge, so READY follows by the twelfth edge after it for a
