@@ -17,7 +17,7 @@ at_list = va=$(VA)$(if $(TEMP), --at temp=$(TEMP))
 
 GENERATED = cells/row_decoder.sp cells/sinew_boost.sp benches/wire_loads.inc benches/macro_stimulus.inc benches/active_stimulus.inc benches/standby.sp
 
-.PHONY: all setup rtl generated layout lvs sim margins crossings test pytest signoff pending clean
+.PHONY: all setup rtl generated layout lvs sim margins crossings model-check model-sweep datasheet test pytest signoff pending clean
 
 all: rtl generated layout
 
@@ -60,6 +60,20 @@ margins: setup all
 # Short benches at the crossings of the operating range, outside CI
 crossings: setup all
 	bash scripts/run_crossings.sh
+
+# Real-number model against the transistors, every corner and Va = Vmax
+model-check: setup all
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 4 --out build/model_check
+
+# Model and transistor access against Va at the typical corner, for the datasheet
+model-sweep: setup all
+	signoff sim $(CONFIG) model --corner tt --at va=0.9,1.0,1.1,1.2 -j 4 --out build/model_sweep
+
+# Datasheet from a sign-off run (RUN, default build/signoff) and the Va sweep; RUN_NAME names the run
+RUN ?= build/signoff
+datasheet: setup
+	@test -n "$(RUN_NAME)" || { echo "datasheet: set RUN_NAME to the run that made the figures"; exit 1; }
+	$(PYTHON) scripts/make_datasheet.py --run $(RUN) --sweep build/model_sweep --name "$(RUN_NAME)"
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -125,12 +125,12 @@ Third review
      - A planted fault in the data cell's read driver could not be caught. Once the column is drawn, every bench simulates its extracted netlist, so a patch to the bitcell reaches only the replica's dummies and the one-cell benches, and even on the schematic the slower data bit still leads the replica.
      - Serious
      - The planted fault that must move the model is the replica reference's read driver drawn at l = 0.16 um instead of 1.6 um. The replica stays a schematic, so the patch reaches every bench, and its sense time falls below t0 at ss_cold.
-     - The model rows on the replica-to-data ratio and the first passing code at ss_cold, with that fault (*not built yet*).
+     - Rows ``model_first_pass`` (ss_cold) and ``model_ratio`` (every corner) on the model bench, with the planted fault ``read_driver`` aimed at ``model_first_pass``.
    * - T2
      - The agreement row alone could not see the model's bitline equations, because replica and data discharge enter the model's access only through the code, and a replica time 25% off moves access by 7 to 13%.
      - Serious
      - The model bench also holds the model's first passing code equal to the transistors' and its replica time within 10% of theirs, at every corner and once at Va = Vmax.
-     - Those rows on the model bench (*not built yet*).
+     - Rows ``model_code`` and ``model_replica`` at every corner, and their ``_vmax_slow`` (ss_cold, Va 1.14 V) and ``_vmax_fast`` (ff_hot, Va 1.26 V) rows. Their first runs found the model's replica time 16 to 26% short (case V1).
    * - T3
      - CI's floor is a serial path, not the total CPU over eight cores. One configuration ran after the other and the faults after the rows, so the path was 35 to 45 minutes.
      - Serious
@@ -140,7 +140,7 @@ Third review
      - The logic bench could not get each corner's parameters, because it runs at one corner and benches share no results.
      - Serious
      - The logic bench uses typed parameter sets named for the case they make (first pass 0, 3, 6, 7 and none). Each corner's own parameters reach cal_ctrl inside the model bench.
-     - ``logic_bench`` and the model bench's code rows (*not built yet*).
+     - Row ``logic_bench`` over the five typed sets in ``tests/cases``, and the model bench's code rows, which print cal_ctrl's code on the model beside the transistors'.
    * - T5
      - cal_ctrl cleared CODE, ACC_EN and RRD as soon as RST_N fell, so a reset just before a rising edge moved them inside the input latches' setup window and could cut a write's wordline short.
      - Serious
@@ -206,3 +206,26 @@ These came up while the data column was drawn and the mode changes and crossings
      - Serious
      - None yet. A shorter t0 or a smaller step at ss_cold, or a lighter replica drawn with the column, would restore headroom.
      - Row ``read_slack_mismatch`` (bench ``read_path``), whose samples print the kept code.
+
+Cases found while building the model
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The model's replica time was 16 to 26% short of the transistors' and its first passing code 1 to 2 low, while its access still agreed within 11%. RRWL lifts RRBL 108 to 147 mV above Va through the sixteen read-access devices before the discharge, and the reference cell's current falls away below the trip point.
+     - Serious
+     - The model starts each bitline at Va plus its measured kick, reads the current half-way between that start and the trip point, and times the capture on a bitline falling at the current the cell gives at the trip point.
+     - Rows ``model_replica`` and ``model_code`` and their Va = Vmax rows.
+   * - V2
+     - The drawn column's capture flop takes the sense output about 0.56 ns after SAE_D at tt, so its setup could not be bracketed at ss_cold.
+     - Minor
+     - None yet. The model's setup time is taken on the replica's flop, a schematic. The same clock lines slow the access (U8).
+     - ``doc/failures.md``. No row holds it.

@@ -21,7 +21,7 @@ fi
 [ "$missing" = 0 ] || exit 1
 
 # Install the Python packages the project imports
-python3 - <<'PY' || python3 -m pip install --quiet --disable-pip-version-check numpy pytest
-import numpy, pytest
+python3 - <<'PY' || python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+import numpy, pytest, matplotlib
 PY
 echo "setup: tools and packages present"

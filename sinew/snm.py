@@ -24,13 +24,13 @@ def read_sweep(path):
     return data[:, 0], data[:, 1]
 
 
-def lobe_squares(q_forced, qb_response, qb_forced, q_response):
-    """Return the side of the largest square in each lobe of the butterfly.
+def _rotated_gap(q_forced, qb_response, qb_forced, q_response):
+    """Map both curves onto axes turned by 45 degrees and sample them on one grid.
 
     Curve A is QB as a function of the forced Q, curve B is Q as a function of
-    the forced QB. Both are mapped onto axes turned by 45 degrees, where a
-    square between the curves has its diagonal along v, so its side is the
-    gap in v over the square root of two.
+    the forced QB. A square between the curves has its diagonal along v, so its
+    side is the gap in v over the square root of two. Returns None for a cell
+    with one crossing, which has no closed lobe.
     """
     xa, ya = np.asarray(q_forced, float), np.asarray(qb_response, float)
     xb, yb = np.asarray(q_response, float), np.asarray(qb_forced, float)
@@ -44,19 +44,40 @@ def lobe_squares(q_forced, qb_response, qb_forced, q_response):
     ua, va = ua[order_a], va[order_a]
     ub, vb = ub[order_b], vb[order_b]
 
-    # A monostable cell has one crossing and no closed lobe
     if crossings(q_forced, qb_response, qb_forced, q_response) < 3:
-        return 0.0, 0.0
+        return None
 
     low, high = max(ua[0], ub[0]), min(ua[-1], ub[-1])
     if high <= low:
         raise MeasurementError("the two curves share no range after rotation")
     grid = np.linspace(low, high, 4001)
-    gap = np.interp(grid, ua, va) - np.interp(grid, ub, vb)
+    return grid, np.interp(grid, ua, va), np.interp(grid, ub, vb)
 
+
+def lobe_squares(q_forced, qb_response, qb_forced, q_response):
+    """Return the side of the largest square in each lobe of the butterfly."""
+    profile = _rotated_gap(q_forced, qb_response, qb_forced, q_response)
+    if profile is None:
+        return 0.0, 0.0
+    _, curve_a, curve_b = profile
+    gap = curve_a - curve_b
     upper = max(gap.max(), 0.0) / math.sqrt(2)
     lower = max(-gap.min(), 0.0) / math.sqrt(2)
     return upper, lower
+
+
+def smaller_square(q_forced, qb_response, qb_forced, q_response):
+    """Return the corners (q, qb) of the smaller lobe's largest square, for plots."""
+    profile = _rotated_gap(q_forced, qb_response, qb_forced, q_response)
+    if profile is None:
+        raise MeasurementError("the cell is monostable and has no square")
+    grid, curve_a, curve_b = profile
+    gap = curve_a - curve_b
+    index = int(np.argmax(gap)) if gap.max() <= -gap.min() else int(np.argmin(gap))
+
+    # Turn the diagonal's two ends back onto the Q and QB axes
+    u, ends = grid[index], (curve_a[index], curve_b[index])
+    return [((v - u) / math.sqrt(2), (u + v) / math.sqrt(2)) for v in ends]
 
 
 def crossings(q_forced, qb_response, qb_forced, q_response, tolerance=1e-3):

@@ -1,0 +1,42 @@
+Model parameters: replica sense and capture flop on a bitline ramp, SAE at a set delay
+
+.include @HEADER@
+.include @NETLIST@
+
+* supplies
+VVA va 0 {va}
+VBENCH vbench 0 {va}
+VVMAX vmax 0 {vdd}
+
+* precharge off at 1 ns, RRWL low, SAE after the trial delay
+VPRE_SRC pre_src 0 pwl(0 0 1n 0 1.1n {va})
+VSAE_SRC sae_src 0 pwl(0 0 @SAE_AT@ 0 @SAE_TOP@ {va})
+Xbuf_pre pre_n pre_src vbench 0 sg13g2_buf_4
+Xbuf_rrwl rrwl 0 vbench 0 sg13g2_buf_8
+Xbuf_sae sae sae_src vbench 0 sg13g2_buf_4
+Xreplica rrwl pre_n sae rrbl rq va 0 replica_column
+
+* wire loads as at the top level, and the control and flop inputs on SAE
+.include $ROOT/benches/wire_loads.inc
+Crrbl rrbl 0 {c_rrbl}
+Crrwl rrwl 0 {c_rrwl}
+Csae sae 0 10f
+
+* bitline ramp from 2 ns at the reference cell's read current
+* The reference cell stays off, so the capture is timed against a known slope and not
+* against the discharge that the replica check compares with.
+ITEST rrbl 0 pwl(0 0 2n 0 2.02n @CURRENT@)
+
+.ic v(rq)=0
+
+.control
+set num_threads=1
+save rrbl sae rq
+tran 10p @STOP@
+let half = @vva[dc] / 2
+set half = "$&half"
+meas tran t_enable when v(sae)=$half rise=1
+meas tran t_trip when v(rrbl)=@VTRIP@ fall=1
+meas tran v_captured find v(rq) at=@CHECK@
+.endc
+.end

@@ -1,0 +1,40 @@
+Model check: replica read with SAE at a set delay after RRWL
+
+.include @HEADER@
+.include @NETLIST@
+
+* supplies
+VVA va 0 {va}
+VBENCH vbench 0 {va}
+VVMAX vmax 0 {vdd}
+
+* precharge off at 1 ns, RRWL rising at 2 ns, SAE after the trial delay
+VPRE_SRC pre_src 0 pwl(0 0 1n 0 1.1n {va})
+VWL_SRC wl_src 0 pwl(0 0 2n 0 2.1n {va})
+VSAE_SRC sae_src 0 pwl(0 0 @SAE_AT@ 0 @SAE_TOP@ {va})
+Xbuf_pre pre_n pre_src vbench 0 sg13g2_buf_4
+Xbuf_rrwl rrwl wl_src vbench 0 sg13g2_buf_8
+Xbuf_sae sae sae_src vbench 0 sg13g2_buf_4
+Xreplica rrwl pre_n sae rrbl rq va 0 replica_column
+
+* wire loads as at the top level, and the control and flop inputs on SAE
+.include $ROOT/benches/wire_loads.inc
+Crrbl rrbl 0 {c_rrbl}
+Crrwl rrwl 0 {c_rrwl}
+Csae sae 0 10f
+
+.ic v(rq)=0
+
+.control
+set num_threads=1
+save rrwl rrbl sae rq
+tran 10p @STOP@
+let half = @vva[dc] / 2
+set half = "$&half"
+meas tran t_wordline when v(rrwl)=$half rise=1
+meas tran t_enable when v(sae)=$half rise=1
+meas tran t_trip when v(rrbl)=@VTRIP@ fall=1
+meas tran v_captured find v(rq) at=@CHECK@
+meas tran v_peak max v(rrbl) from=1.5n to=@CHECK@
+.endc
+.end

@@ -1,0 +1,46 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import make_datasheet  # noqa: E402
+from sinew.waves import MeasurementError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def test_figures_take_the_number_and_its_last_value():
+    figures = make_datasheet.read_figures(os.path.join(CASES, "datasheet_good", "run.log"))
+    assert figures["t0"] == pytest.approx(1.295775e-9)
+    assert figures["access_ns"] == 3.5
+    assert "rising" not in figures
+
+
+def test_table_rows_keep_worst_and_where():
+    table = make_datasheet.read_table(os.path.join(CASES, "datasheet_good", "table.md"))
+    assert table["Read access"]["Worst"] == "6.043"
+    assert table["Hold static noise margin"]["Where"] == "ff_hot va=0.9 sample 13"
+    assert table["Model agreement"]["Worst"] == ""
+
+
+def test_garbled_or_missing_table_fails():
+    with pytest.raises(MeasurementError):
+        make_datasheet.read_table(os.path.join(CASES, "datasheet_garbled", "table.md"))
+    with pytest.raises(MeasurementError):
+        make_datasheet.read_table(os.path.join(CASES, "datasheet_missing", "table.md"))
+
+
+def test_margin_sign_follows_the_limit_side():
+    assert make_datasheet.margin({"max": 8}, 6.043) == pytest.approx(1.957)
+    assert make_datasheet.margin({"max": 5}, 6.043) == pytest.approx(-1.043)
+    assert make_datasheet.margin({"min": 120}, 307.88) == pytest.approx(187.88)
+    assert make_datasheet.margin({"min": 4, "max": 4}, 5) == pytest.approx(-1)
+    assert make_datasheet.margin({"min": 4, "max": 4}, 3) == pytest.approx(-1)
+
+
+def test_point_folder_of_a_sample():
+    folder = make_datasheet.point_folder("spec/hold_snm", "ff_hot va=0.9 sample 13")
+    assert folder == os.path.join("spec/hold_snm", "ff_hot_va_0.9_sample_13")

@@ -98,22 +98,24 @@ The drawn column made the read slower and the active current larger than on the 
 
 ## Ports
 
-| Port | Direction | Level | Function | View that holds it |
-|---|---|---|---|---|
-| CLK | in | Va | Clock, 50 MHz. The rising edge starts an access. | both |
-| RST_N | in | Va | Asynchronous reset, active low. Its release starts calibration. | cal_ctrl |
-| ME | in | Va | Memory enable, sampled at the rising edge | sinew_boost |
-| WE | in | Va | 1 writes, 0 reads (with ME) | sinew_boost |
-| ADDR[3:0] | in | Va | Word address | sinew_boost |
-| DIN[15:0] | in | Va | Write data | sinew_boost |
-| DOUT[15:0] | out | Va | Read data, held until the next user read | sinew_boost |
-| READY | out | Va | Calibration done. ME is ignored while it is low. | cal_ctrl |
-| CAL_FAIL | out | Va | No code passed with a guard step | cal_ctrl |
-| CODE[2:0] | out | Va | Delay code in use | cal_ctrl drives it, sinew_boost takes it |
-| CAL_BYPASS | in | Va | 1 skips calibration and uses code 4 | cal_ctrl |
-| VA, VAA, VMAX, VSS | supply | | Periphery, logic and replica; data cells and bitline holders; write wordlines; ground | sinew_boost |
+The macro's top view is `sinew_boost_macro` (`cells/sinew_boost_macro.sp`). It joins the transistor top `sinew_boost` (`cells/sinew_boost.sp`) and the calibration logic `cal_ctrl` (`rtl/cal_ctrl.sv`, run in Icarus through d_cosim and driven out through kit buffers on VA), so every port below is a pin of that one subcircuit. The real-number model has the same ports in `sinew_boost_top` (`model/sinew_boost_top.sv`).
 
-The macro is still two views. The transistor top `sinew_boost` (`cells/sinew_boost.sp`) has CLK, ME, WE, ADDR, DIN, DOUT and the supplies, and takes ACC_EN, RRD and CODE from the calibration logic and returns RQ, the replica's captured bit, to it. The calibration logic `cal_ctrl` (`rtl/cal_ctrl.sv`) has CLK, RST_N, CAL_BYPASS, READY, CAL_FAIL and CODE. The two are joined only in the bench harnesses (`benches/macro_harness.inc` and the reduced deck), through d_cosim, so RST_N, READY, CAL_FAIL and CAL_BYPASS are pins of the bench, not of the netlist.
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| CLK | in | Va | Clock, 50 MHz. The rising edge starts an access. |
+| RST_N | in | Va | Asynchronous reset, active low. Its release starts calibration. |
+| ME | in | Va | Memory enable, sampled at the rising edge |
+| WE | in | Va | 1 writes, 0 reads (with ME) |
+| ADDR[3:0] | in | Va | Word address |
+| DIN[15:0] | in | Va | Write data |
+| CAL_BYPASS | in | Va | 1 skips calibration and uses code 4 |
+| DOUT[15:0] | out | Va | Read data, held until the next user read |
+| READY | out | Va | Calibration done. ME is ignored while it is low. |
+| CAL_FAIL | out | Va | No code passed with a guard step |
+| CODE[2:0] | out | Va | Delay code in use |
+| VA, VAA, VMAX, VSS | supply | | Periphery, logic and replica; data cells and bitline holders; write wordlines; ground |
+
+Inside the top view, cal_ctrl drives ACC_EN, RRD and CODE into the transistor top and takes back RQ, the replica's captured bit. The whole-macro benches instantiate `sinew_boost_macro`. The reduced deck of the mode-change benches joins the same logic include (`cells/cal_logic.inc`) to one data column instead.
 
 VA and VAA must be joined outside the macro. They are separate pins so that the array current can be measured alone.
 
@@ -150,6 +152,21 @@ RST_N clears READY and CAL_FAIL at once. CODE, ACC_EN and RRD clear only at the 
 While Vmax is up and Va is down, a weak pmos in each level shifter holds its write wordline low.
 
 
+## Model and logic
+
+The real-number model (`model/sinew_boost_model.sv`) follows the read path as equations. A bitline falls to its sense trip point in C (Va - V_trip) / I, SAE fires t0 + code x step after the wordline, a calibration read passes when SAE comes after the replica bitline's trip point plus the capture setup, and access is the wordline delay, the SAE delay and the flop's clock to output added up. The model bench (`sinew/model_bench.py`) takes every parameter from short block simulations of this corner's netlists, the extracted data column among them, runs the model with cal_ctrl in Icarus, and compares it with a transistor read path from the clock edge on the reduced deck, calibrated by cal_ctrl through d_cosim as the macro is.
+
+| Figure | From |
+|---|---|
+| Access, ready cycles, reads, current, standby, read slack, mode changes | transistors with the extracted data column |
+| Write margin, hold SNM, delay line, CLK to WWL, input timing | transistor schematics |
+| `model.access_model_ns`, the model's first passing code, replica time and replica-to-data ratio | the model, with parameters from this corner's block simulations |
+| `model.access_ns`, `model.access_mid_ns`, `model.replica_ns`, `model.cal_code` | transistors, in the model bench |
+| `logic.failures`, `reset.unknown_outputs` | cal_ctrl RTL in Icarus |
+| `flow.setup_slack_ns`, `flow.hold_slack_ns`, `flow.violations` | cal_ctrl routed by the stock OpenROAD flow |
+
+The logic bench (`verif/logic_tb.sv`) wraps cal_ctrl around the model and runs one typed parameter set for each case in `tests/cases/` (first pass at code 0, 3, 6 and 7, and no pass). The reset test (`verif/reset_tb.sv`) fails on any unknown output after reset. The flow (`flow/`, `sinew/flow.py`) takes cal_ctrl through the kit's stock OpenROAD flow at the slow and fast Liberty corners with a 5% derate. Because the kit's Liberty stops at 1.08 V, the clock period is 20 ns divided by the delay ratio of a kit gate chain at 0.9 V against 1.08 V, which `benches/gate_chain.sp` measures on the slow models at -20 C and 85 C, taking the larger.
+
 ## Running it
 
 The project needs the tools of this machine image on PATH: ngspice 45 with d_cosim and ivlng, Icarus Verilog, KLayout's Python module in `$PYTHON_EXE` (default `/opt/eda/bin/python3`), IHP SG13G2 under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the design. Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off; `SIGNOFF OPEN` means every failure is listed in `signoff/pending`.
@@ -164,6 +181,8 @@ and the tests and sign-off (set-up included) with
 
 `make sim` runs power-up, reset, calibration, a checkerboard and its inverse written to all 16 words and read back, at 50 MHz. CORNER takes tt, ss, ff, sf or fs, and TEMP and VA override the corner's values. `make margins` runs hold SNM, write-wordline margin and leakage with the fixed-seed mismatch run, and the read-path mismatch run at ss_cold and sf_cold. `make layout lvs` draws the data column, extracts it and runs its DRC and LVS (`doc/layout.md`). `make crossings` runs the short benches at the crossings of the operating range (`doc/crossings.md`), outside CI. `make test` builds the RTL, the generated netlists and the column's layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
+`make model-check` runs the model bench at the five corners and at Va = Vmax (ss_cold at 1.14 V, ff_hot at 1.26 V), and `make model-sweep` runs it at tt for Va 0.9 to 1.2 V. `make datasheet RUN_NAME="..."` builds `doc/datasheet.md` and its plots from a sign-off run (`RUN`, default `build/signoff`) and the sweep. RUN_NAME must name that run, because the datasheet quotes it.
+
 ## CI
 
 `.ci/run` installs make and pip where they are missing and runs `make test`: it builds the RTL and the generated netlists, runs the Python tests, runs `signoff run` whole on every configuration in `signoff/` at the same time, each into its own log under `build/ci/`, prints the logs and `signoff/pending`, and ends with its wall time and CPU time. It needs no HOME of its own. The run times, and what was done to keep them down, are in `doc/simulation_time.md`.
@@ -174,9 +193,12 @@ and the tests and sign-off (set-up included) with
 |---|---|
 | `cells/` | One block a file |
 | `rtl/` | Calibration logic and its d_cosim wrapper |
+| `model/` | Real-number model and its top with the macro's ports |
+| `verif/` | Logic bench and reset test |
+| `flow/` | OpenROAD flow configuration and constraints of cal_ctrl |
 | `benches/` | ngspice decks run by signoff |
-| `sinew/` | Measurements: SNM square, macro reads and access, standby |
+| `sinew/` | Measurements (SNM square, macro reads and access, standby), the model bench, and the logic, reset and flow runners |
 | `scripts/` | Netlist and stimulus writers, set-up |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/` |
 | `signoff/` | Configuration, the locked limits and the pending list |
-| `doc/` | Design review, design failures and simulation time |
+| `doc/` | Datasheet, design review, design failures, layout, crossings and simulation time |

@@ -57,3 +57,19 @@ The first whole-macro runs on the extracted column (clean-clone CI of 2026-12-24
 ## Calibration near the top code at ss_cold
 
 With the replica lines loaded like the drawn column's (RRBL 10.6 fF, RRWL 28.8 fF), the read_path mismatch samples at ss_cold of the clean-clone CI of 2026-12-24 kept code 6 in 18 of 30 samples and code 7 in one (first pass at 6). The nominal macro keeps code 5 there. One more step of spread would leave no guard step and raise CAL_FAIL. It is not mended yet.
+
+## Model replica time short of the transistors'
+
+The model bench compares the model's replica time (bitline trip plus capture setup) with the SAE delay at which the transistors' RQ flips, bisected, and the model's first passing code with the transistors'. Three versions of the bitline equation's inputs were tried on 2026-12-24 with `signoff sim signoff/sinew_boost.toml model`. The first ran at all seven points, the second at tt only, and the third at tt, ss_cold, fs_hot and ff_hot at Va 1.26 V before the clean-clone CI, which ran it at every point:
+
+| Attempt | Change | Replica time error | First passing code, model less transistors |
+|---|---|---|---|
+| 1 | C (Va - V_trip) / I, with I read half-way from Va to the trip point and the setup timed on a ramp at that current | 15.7 to 25.8% short | -1 to -2 at six of seven points |
+| 2 | The discharge starts at Va plus the kick that the rising wordline couples through the sixteen read-access devices (108 to 147 mV on RRBL), and I is read half-way from there | 7.5% short at tt, from that run's parameters by hand (the run was stopped before its read path, and the other corners were not run) | not run |
+| 3 | The setup is timed on a ramp at the current the cell gives at the trip point | 6.9% (tt), 12.4% (ss_cold), 9.96% (fs_hot), 2.4% (ff_hot at 1.26 V) short | 0 at tt, -1 at ss_cold, fs_hot and ff_hot at 1.26 V |
+
+The access agreement, the locked row, was met in every attempt (10.7% at worst in the first, 6.5% in the third). What is left is the capture after the trip point. On the cell's own discharge the bitline slows below the trip point, and the transistors' flop takes RQ 0.69 ns after the trip at tt and 0.94 ns at ss_cold, against 0.51 and 0.68 ns on the ramp. Timing the setup on the reference cell's own discharge would close it, but it would also make the replica check partly circular, so the setup stays on the ramp. The code rows are tight because one delay step is 0.087 to 0.25 ns, so the replica time must be within about half a step of the transistors' to land on the same code.
+
+## Data capture flop samples late on the drawn column
+
+While the model's setup time was measured, the drawn column's capture flop still took the sense output 0.56 ns after the SAE_D edge at tt, and at ss_cold it still captured with SAE_D 1 ns ahead of the bitline's trip, so no setup could be bracketed there. The flop's internal clock phases ride on the 20 fF clock lines of the drawn periphery and open the master late. The model's setup time is therefore measured on the replica's flop, which is a schematic. This is the same cause as the slower read above and is not mended yet.
