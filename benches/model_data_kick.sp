@@ -26,11 +26,16 @@ Cdout dout 0 5f
 * row 5 holds 1, with the other columns' gates on RWL5
 .include $ROOT/benches/read_row5.inc
 
+* The peak starts the discharge as the model sees it, as in the replica's kick deck.
 .control
 set num_threads=1
 save rwl5 rbl
-tran 10p 4n
+tran 2p 4n
+let half = @vva[dc] / 2
+set half = "$&half"
+meas tran t_wordline when v(rwl5)=$half rise=1
 meas tran v_start find v(rbl) at=1.95n
 meas tran v_peak max v(rbl) from=1.95n to=3.5n
+meas tran t_peak max_at v(rbl) from=1.95n to=3.5n
 .endc
 .end

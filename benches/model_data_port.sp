@@ -43,7 +43,6 @@ meas dc v_trip when v(xcolumn.sense)=$half cross=1
 * hold the bitline half-way between its kicked start and the trip point, and read row 5
 let v_mid = (supply + @KICK@ + v_trip) / 2
 set v_mid = "$&v_mid"
-set trip = "$&v_trip"
 alter vbl dc = $v_mid
 tran 10p 3n
 meas tran i_read avg i(vbl) from=2.5n to=3n
@@ -51,10 +50,5 @@ meas tran v_held avg v(rbl) from=2.5n to=3n
 meas tran v_wordline find v(rwl5) at=3n
 meas tran v_cell find v(xcolumn.q5) at=3n
 echo "v_mid = $v_mid"
-
-* read again with the bitline at the trip point, for the slope the sense sees there
-alter vbl dc = $trip
-tran 10p 3n
-meas tran i_trip avg i(vbl) from=2.5n to=3n
 .endc
 .end

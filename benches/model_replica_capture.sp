@@ -1,4 +1,4 @@
-Model parameters: replica sense and capture flop on a bitline ramp, SAE at a set delay
+Model parameters: replica sense and capture flop from the trip point, SAE at a set delay
 
 .include @HEADER@
 .include @NETLIST@
@@ -8,30 +8,28 @@ VVA va 0 {va}
 VBENCH vbench 0 {va}
 VVMAX vmax 0 {vdd}
 
-* precharge off at 1 ns, RRWL low, SAE after the trial delay
-VPRE_SRC pre_src 0 pwl(0 0 1n 0 1.1n {va})
+* precharge off, SAE after the trial delay
 VSAE_SRC sae_src 0 pwl(0 0 @SAE_AT@ 0 @SAE_TOP@ {va})
-Xbuf_pre pre_n pre_src vbench 0 sg13g2_buf_4
-Xbuf_rrwl rrwl 0 vbench 0 sg13g2_buf_8
+Xbuf_pre pre_n vbench vbench 0 sg13g2_buf_4
 Xbuf_sae sae sae_src vbench 0 sg13g2_buf_4
 Xreplica rrwl pre_n sae rrbl rq va 0 replica_column
+.include $ROOT/benches/model_rrwl.inc
 
-* wire loads as at the top level, and the control and flop inputs on SAE
-.include $ROOT/benches/wire_loads.inc
-Crrbl rrbl 0 {c_rrbl}
-Crrwl rrwl 0 {c_rrwl}
+* the delay line's input on RRWL, its output loaded as SAE is
+Xdelay rrwl 0 0 0 sae_line va 0 delay_line
+Csae_line sae_line 0 10f
+
+* control's inputs on SAE
 Csae sae 0 10f
 
-* bitline ramp from 2 ns at the reference cell's read current
-* The reference cell stays off, so the capture is timed against a known slope and not
-* against the discharge that the replica check compares with.
-ITEST rrbl 0 pwl(0 0 2n 0 2.02n @CURRENT@)
-
-.ic v(rq)=0
+* Start the bitline 50 mV above the trip point, so the capture is timed on the reference
+* cell's own current below the trip point, while the fall from Va plus the kick, which the
+* replica check compares with, is left to the model's equation.
+.ic v(rrbl)=@VSTART@ v(rq)=0
 
 .control
 set num_threads=1
-save rrbl sae rq
+save rrwl rrbl sae rq
 tran 10p @STOP@
 let half = @vva[dc] / 2
 set half = "$&half"

@@ -35,17 +35,11 @@ meas dc v_trip when v(xreplica.sense)=$half cross=1
 * hold the bitline half-way between its kicked start and the trip point, and read
 let v_mid = (supply + @KICK@ + v_trip) / 2
 set v_mid = "$&v_mid"
-set trip = "$&v_trip"
 alter vbl dc = $v_mid
 tran 10p 3n
 meas tran i_read avg i(vbl) from=2.5n to=3n
 meas tran v_held avg v(rrbl) from=2.5n to=3n
 meas tran v_wordline find v(rrwl) at=3n
 echo "v_mid = $v_mid"
-
-* read again with the bitline at the trip point, for the slope the sense sees there
-alter vbl dc = $trip
-tran 10p 3n
-meas tran i_trip avg i(vbl) from=2.5n to=3n
 .endc
 .end

@@ -8,19 +8,20 @@ VVA va 0 {va}
 VBENCH vbench 0 {va}
 VVMAX vmax 0 {vdd}
 
-* precharge off at 1 ns, RRWL rising at 2 ns, SAE after the trial delay
+* precharge off at 1 ns, SAE after the trial delay
 VPRE_SRC pre_src 0 pwl(0 0 1n 0 1.1n {va})
-VWL_SRC wl_src 0 pwl(0 0 2n 0 2.1n {va})
 VSAE_SRC sae_src 0 pwl(0 0 @SAE_AT@ 0 @SAE_TOP@ {va})
 Xbuf_pre pre_n pre_src vbench 0 sg13g2_buf_4
-Xbuf_rrwl rrwl wl_src vbench 0 sg13g2_buf_8
 Xbuf_sae sae sae_src vbench 0 sg13g2_buf_4
 Xreplica rrwl pre_n sae rrbl rq va 0 replica_column
 
-* wire loads as at the top level, and the control and flop inputs on SAE
-.include $ROOT/benches/wire_loads.inc
-Crrbl rrbl 0 {c_rrbl}
-Crrwl rrwl 0 {c_rrwl}
+.include $ROOT/benches/model_rrwl.inc
+
+* the delay line's input on RRWL, its output loaded as SAE is
+Xdelay rrwl 0 0 0 sae_line va 0 delay_line
+Csae_line sae_line 0 10f
+
+* control's inputs on SAE
 Csae sae 0 10f
 
 .ic v(rq)=0

@@ -222,8 +222,8 @@ Cases found while building the model
    * - V1
      - The model's replica time was 16 to 26% short of the transistors' and its first passing code 1 to 2 low, while its access still agreed within 11%. RRWL lifts RRBL 108 to 147 mV above Va through the sixteen read-access devices before the discharge, and the reference cell's current falls away below the trip point.
      - Serious
-     - The model starts each bitline at Va plus its measured kick, reads the current half-way between that start and the trip point, and times the capture on a bitline falling at the current the cell gives at the trip point.
-     - Rows ``model_replica`` and ``model_code`` and their Va = Vmax rows.
+     - The model starts each bitline at its peak, Va plus its measured kick, at the time the kick deck finds after the wordline's mid-point on the row decoder's own RRWL edge, and reads the current half-way from there to the trip point; the capture setup is timed on the reference cell's own discharge. The replica time is then 4.6 to 8.3% short at the seven points (model bench runs of 2026-12-24). The first passing code still misses cal_ctrl's by one at three points, because the transistors' bisection and their calibration disagree by one code at five (``doc/failures.md``).
+     - Rows ``model_replica`` and ``model_code`` and their Va = Vmax rows; ``model_code`` and its Va = Vmax rows stand in ``signoff/pending``.
    * - V2
      - The drawn column's capture flop takes the sense output about 0.56 ns after SAE_D at tt, so its setup could not be bracketed at ss_cold.
      - Minor

@@ -14,16 +14,16 @@ module sinew_boost_model (
     output logic        RQ
 );
 
-  localparam int Parameters = 14;
+  localparam int Parameters = 16;
 
   // Parameters in ns, V, fF and uA
   real va_v, t_wl_ns, t0_ns, step_ns;
-  real c_replica_ff, i_replica_ua, v_trip_replica_v, v_kick_replica_v;
-  real c_data_ff, i_data_ua, v_trip_data_v, v_kick_data_v;
+  real c_replica_ff, i_replica_ua, v_trip_replica_v, v_kick_replica_v, t_peak_replica_ns;
+  real c_data_ff, i_data_ua, v_trip_data_v, v_kick_data_v, t_peak_data_ns;
   real t_setup_ns, t_out_ns;
 
   // Derived figures
-  real t_replica, t_data;
+  real fall_replica, fall_data, t_replica, t_data;
   real replica_time, data_time, ratio;
   int  first_pass;
   bit  loaded = 1'b0;
@@ -63,6 +63,8 @@ module sinew_boost_model (
     if (name == "t_out_ns")         begin t_out_ns         = value; return 11; end
     if (name == "v_kick_replica_v") begin v_kick_replica_v = value; return 12; end
     if (name == "v_kick_data_v")    begin v_kick_data_v    = value; return 13; end
+    if (name == "t_peak_replica_ns") begin t_peak_replica_ns = value; return 14; end
+    if (name == "t_peak_data_ns")    begin t_peak_data_ns    = value; return 15; end
     return -1;
   endfunction
 
@@ -104,15 +106,22 @@ module sinew_boost_model (
       $fatal(1, "model: delays must be positive and the step above zero");
     if (v_kick_replica_v < 0.0 || v_kick_data_v < 0.0)
       $fatal(1, "model: the wordline kicks cannot be negative");
+    if (t_peak_replica_ns < -0.05 || t_peak_data_ns < -0.05)
+      $fatal(1, "model: a bitline cannot start to fall before its wordline's edge");
 
     // Discharge times of the read bitlines (fF V / uA = ns)
     // A rising wordline first kicks its bitline above Va through the access devices'
-    // gate-drain overlap, so the discharge starts from Va plus that kick.
-    t_replica    = c_replica_ff * (va_v + v_kick_replica_v - v_trip_replica_v) / i_replica_ua;
-    t_data       = c_data_ff * (va_v + v_kick_data_v - v_trip_data_v) / i_data_ua;
+    // gate-drain overlap, so the discharge starts from Va plus that kick, at the bitline's
+    // peak, t_peak after the wordline's mid-point, once the read stack wins over the coupling.
+    fall_replica = c_replica_ff * (va_v + v_kick_replica_v - v_trip_replica_v) / i_replica_ua;
+    fall_data    = c_data_ff * (va_v + v_kick_data_v - v_trip_data_v) / i_data_ua;
+    t_replica    = t_peak_replica_ns + fall_replica;
+    t_data       = t_peak_data_ns + fall_data;
     replica_time = t_replica + t_setup_ns;
     data_time    = t_data + t_setup_ns;
-    ratio        = t_replica / t_data;
+    // The design's margin: how much slower the replica bitline discharges than a data
+    // bitline, from peak to trip, whatever the wordline edges add before it
+    ratio        = fall_replica / fall_data;
 
     // Find the first passing code, 8 for none
     first_pass = 8;

@@ -308,6 +308,7 @@ def build(run, sweep, name, out_doc, out_plots):
              for point, figures in mid.items()]),
         pending="\n".join(f"| `{key}` | {reason} |" for key, reason in pending) or "| none | |",
         plots=relative,
+        layout=os.path.relpath(os.path.join(ROOT, "doc"), os.path.dirname(out_doc)),
     )
     with open(out_doc, "w") as handle:
         handle.write(text)
@@ -363,7 +364,7 @@ Access is CLK at 50% to DOUT0 at 50% on the reduced deck of the model bench (con
 
 ![Access against Va from the model, with the transistor points]({plots}/access_va.png)
 
-The drawn data column is shown in the layout document (layout.png).
+![The drawn data column, turned 90 degrees, array on the left and periphery on the right]({layout}/layout.png)
 
 ## Not met or not built
 

@@ -259,28 +259,34 @@ def measure_delay_line(bench):
 
 
 def measure_port(bench, column, supply, kick):
-    """Trip point of the sense inverter, and read currents half-way down and at the trip point."""
+    """Trip point of the sense inverter, and read current half-way from the kicked bitline to it."""
     figures = parse_figures(bench.simulate(f"model_{column}_port.sp", f"{column}_port", KICK=f"{kick:.6g}"))
-    names = ["v_trip", "i_read", "v_held", "v_mid", "v_wordline", "i_trip"] + (["v_cell"] if column == "data" else [])
+    names = ["v_trip", "i_read", "v_held", "v_mid", "v_wordline"] + (["v_cell"] if column == "data" else [])
     values = dict(zip(names, require(figures, names, f"{column}_port")))
     if abs(values["v_held"] - values["v_mid"]) > 2e-3 or values["v_wordline"] < 0.95 * supply:
         raise MeasurementError(f"{column}_port: bitline at {values['v_held']} V for {values['v_mid']} V, "
                                f"wordline at {values['v_wordline']} V")
     if values.get("v_cell", supply) < supply / 2:
         raise MeasurementError(f"{column}_port: the read cell lost its 1")
-    if not 0 < values["v_trip"] < supply or not -values["i_read"] > 0 or not -values["i_trip"] > 0:
-        raise MeasurementError(f"{column}_port: trip {values['v_trip']} V, currents {values['i_read']} A "
-                               f"and {values['i_trip']} A")
-    return values["v_trip"], -values["i_read"], -values["i_trip"]
+    if not 0 < values["v_trip"] < supply or not -values["i_read"] > 0:
+        raise MeasurementError(f"{column}_port: trip {values['v_trip']} V, current {values['i_read']} A")
+    return values["v_trip"], -values["i_read"]
 
 
 def measure_kick(bench, column):
-    """Rise of the bitline above its precharged level as its wordline comes up."""
+    """Rise of the bitline above its precharged level as its wordline comes up, in V, and the
+    time of its peak, where the discharge starts, after the wordline's mid-point, in ns."""
     figures = parse_figures(bench.simulate(f"model_{column}_kick.sp", f"{column}_kick"))
-    v_start, v_peak = require(figures, ["v_start", "v_peak"], f"{column}_kick")
+    v_start, v_peak, t_wordline, t_peak = require(figures, ["v_start", "v_peak", "t_wordline", "t_peak"],
+                                                  f"{column}_kick")
     if v_peak < v_start:
         raise MeasurementError(f"{column}_kick: peak {v_peak} V below the start {v_start} V")
-    return v_peak - v_start
+    lag = (t_peak - t_wordline) * 1e9
+    # The peak may sit a step or two before the mid-point on a fast edge; a peak far from
+    # the edge means the wordline or the bitline did not move as the deck expects.
+    if not -0.05 < lag < 1.0:
+        raise MeasurementError(f"{column}_kick: peak {lag:.3f} ns after the wordline's mid-point")
+    return v_peak - v_start, lag
 
 
 def measure_charge(bench, column, current, v_trip):
@@ -344,19 +350,19 @@ def main():
         params["t_wl_ns"] = timing["t_wl_ns"]
         delays = measure_delay_line(bench)
         params["t0_ns"], params["step_ns"] = line_fit(delays)
-        kick_replica, kick_data = measure_kick(bench, "replica"), measure_kick(bench, "data")
-        v_trip_replica, i_replica, i_trip_replica = measure_port(bench, "replica", supply, kick_replica)
+        (kick_replica, lag_replica), (kick_data, lag_data) = measure_kick(bench, "replica"), measure_kick(bench, "data")
+        v_trip_replica, i_replica = measure_port(bench, "replica", supply, kick_replica)
         c_replica = measure_charge(bench, "replica", i_replica, v_trip_replica)
-        v_trip_data, i_data, _ = measure_port(bench, "data", supply, kick_data)
+        v_trip_data, i_data = measure_port(bench, "data", supply, kick_data)
         c_data = measure_charge(bench, "data", i_data, v_trip_data)
         params.update(c_replica_ff=c_replica * 1e15, i_replica_ua=i_replica * 1e6, v_trip_replica_v=v_trip_replica,
-                      v_kick_replica_v=kick_replica,
+                      v_kick_replica_v=kick_replica, t_peak_replica_ns=lag_replica,
                       c_data_ff=c_data * 1e15, i_data_ua=i_data * 1e6, v_trip_data_v=v_trip_data,
-                      v_kick_data_v=kick_data)
+                      v_kick_data_v=kick_data, t_peak_data_ns=lag_data)
 
-        # Time the capture on a bitline falling as steeply as the read current at the trip point lets it
+        # Time the capture on the reference cell's own discharge, started just above the trip point
         params["t_setup_ns"], _ = measure_capture(bench, "replica_capture", v_trip_replica, supply,
-                                                  CURRENT=f"{i_trip_replica:.6g}")
+                                                  VSTART=f"{v_trip_replica + 0.05:.6g}")
         params["t_out_ns"] = timing["t_out_ns"]
         for name, value in params.items():
             report(name, value)

@@ -154,7 +154,7 @@ While Vmax is up and Va is down, a weak pmos in each level shifter holds its wri
 
 ## Model and logic
 
-The real-number model (`model/sinew_boost_model.sv`) follows the read path as equations. A bitline falls to its sense trip point in C (Va - V_trip) / I, SAE fires t0 + code x step after the wordline, a calibration read passes when SAE comes after the replica bitline's trip point plus the capture setup, and access is the wordline delay, the SAE delay and the flop's clock to output added up. The model bench (`sinew/model_bench.py`) takes every parameter from short block simulations of this corner's netlists, the extracted data column among them, runs the model with cal_ctrl in Icarus, and compares it with a transistor read path from the clock edge on the reduced deck, calibrated by cal_ctrl through d_cosim as the macro is.
+The real-number model (`model/sinew_boost_model.sv`) follows the read path as equations. A bitline starts to fall at its peak, t_peak after its wordline's mid-point and a kick above Va, and falls to its sense trip point in C (Va + kick - V_trip) / I; SAE fires t0 + code x step after the wordline, a calibration read passes when SAE comes after the replica bitline's trip point plus the capture setup, and access is the wordline delay, the SAE delay and the flop's clock to output added up. The model bench (`sinew/model_bench.py`) takes every parameter from short block simulations of this corner's netlists, the extracted data column among them, runs the model with cal_ctrl in Icarus, and compares it with a transistor read path from the clock edge on the reduced deck, calibrated by cal_ctrl through d_cosim as the macro is.
 
 | Figure | From |
 |---|---|
