@@ -17,7 +17,7 @@ at_list = va=$(VA)$(if $(TEMP), --at temp=$(TEMP))
 
 GENERATED = cells/row_decoder.sp cells/sinew_boost.sp benches/wire_loads.inc benches/macro_stimulus.inc benches/active_stimulus.inc benches/standby.sp
 
-.PHONY: all setup rtl generated layout lvs sim margins crossings model-check model-sweep datasheet test pytest signoff pending clean
+.PHONY: all setup rtl generated layout layout-plot lvs sim margins crossings model-check model-sweep datasheet test pytest signoff pending clean
 
 all: rtl generated layout
 
@@ -41,6 +41,10 @@ generated: scripts/make_row_decoder.py scripts/make_top.py scripts/make_stimulus
 # Draw the data column, then check it and extract it
 layout:
 	$(PYTHON_EXE) layout/data_column.py
+
+# Picture of the drawn column for doc/layout.png
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py
 
 lvs: layout
 	signoff extract signoff/data_column.toml data_column

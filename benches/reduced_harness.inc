@@ -211,5 +211,5 @@ XMRWL15 0 rwl15 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
 XMWR_EN_N 0 wr_en 0 0 sg13_lv_nmos w=48.0u l=0.13u ng=60
 XMWR_EN_P va wr_en va va sg13_lv_pmos w=15.0u l=0.13u ng=30
 XMPRE_N_P va pre_n va va sg13_lv_pmos w=4.50u l=0.13u ng=15
-XMSAE_D_N 0 sae_d 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
-XMSAE_D_P va sae_d va va sg13_lv_pmos w=7.50u l=0.13u ng=15
+XMSAE_D_N 0 sae_d 0 0 sg13_lv_nmos w=9.00u l=0.13u ng=15
+XMSAE_D_P va sae_d va va sg13_lv_pmos w=12.0u l=0.13u ng=15

@@ -62,7 +62,7 @@ XMPB Y B VA VA sg13_lv_pmos w=0.60u l=0.13u
 .ends
 
 .subckt control_sense_driver A Y VA VSS
-* for 16 capture flop clocks, about 45 fF with wire
+* for 16 capture flop clocks, about 60 fF with wire
 XMP Y A VA VA sg13_lv_pmos w=8.00u l=0.13u
 XMN Y A VSS VSS sg13_lv_nmos w=2.00u l=0.13u
 .ends

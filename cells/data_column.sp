@@ -43,28 +43,30 @@ XWRITE DIN WR_EN WBL WBLB VA VAA VSS data_column_write_driver
 
 .subckt data_column_flop D CLK Q VDD VSS
 
-* local clock phases, sized for clock to output
-XMC1P CLK_B CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u
-XMC1N CLK_B CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMC2P CLK_D CLK_B VDD VDD sg13_lv_pmos w=0.50u l=0.13u
-XMC2N CLK_D CLK_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+* local clock phases, sized for about 15 fF of drawn wire on each
+XMC1P CLK_B CLK VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMC1N CLK_B CLK VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XMC2P CLK_D CLK_B VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XMC2N CLK_D CLK_B VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 
 * master, open while CLK is low
 * The input gate is small to load the sense output lightly, and the
-* feedback inverter and gate are minimum keepers.
+* feedback inverter and gate are minimum keepers. The forward inverter
+* drives the slave's drawn wire through its transfer gate.
 XMT1N D CLK_B MASTER VSS sg13_lv_nmos w=0.20u l=0.13u
 XMT1P D CLK_D MASTER VDD sg13_lv_pmos w=0.20u l=0.13u
-XMM1P MASTER_B MASTER VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XMM1N MASTER_B MASTER VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XMM1P MASTER_B MASTER VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XMM1N MASTER_B MASTER VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XMM2P MASTER_F MASTER_B VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XMM2N MASTER_F MASTER_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMT2N MASTER_F CLK_D MASTER VSS sg13_lv_nmos w=0.15u l=0.13u
 XMT2P MASTER_F CLK_B MASTER VDD sg13_lv_pmos w=0.15u l=0.13u
 
 * slave, open while CLK is high
-* The transfer gate is wider than the keeper so it overrides it quickly.
-XMT3N MASTER_B CLK_D SLAVE VSS sg13_lv_nmos w=0.30u l=0.13u
-XMT3P MASTER_B CLK_B SLAVE VDD sg13_lv_pmos w=0.30u l=0.13u
+* The transfer gate is wider than the keeper so it overrides it quickly,
+* and wide enough for about 7 fF of drawn wire on SLAVE.
+XMT3N MASTER_B CLK_D SLAVE VSS sg13_lv_nmos w=0.50u l=0.13u
+XMT3P MASTER_B CLK_B SLAVE VDD sg13_lv_pmos w=0.50u l=0.13u
 XMS1P SLAVE_B SLAVE VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XMS1N SLAVE_B SLAVE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMS2P SLAVE_F SLAVE_B VDD VDD sg13_lv_pmos w=0.15u l=0.13u

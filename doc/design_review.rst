@@ -199,7 +199,7 @@ These came up while the data column was drawn and the mode changes and crossings
    * - U8
      - On the extracted column, access at ss_cold rose from 3.63 to 6.04 ns, past the 5 ns stretch, and the active current at tt and Va 1.2 V from 49.2 to 108.6 uA, over its 60 uA budget and within 10% of the limit. The drawn periphery puts about 20 fF on each clock line of the capture flop and 34 to 38 fF on each write bitline.
      - Serious
-     - None yet. A periphery drawn with short tracks and clock inverters sized for the drawn load are the first candidates.
+     - The capture flop's clock inverters are placed among the transfer gates they drive and sized for the drawn wire, and its slave transfer gate is widened. SAE to DOUT at ss_cold fell from 2.35 to 1.27 ns on the model bench's reduced deck, in three recorded steps (``doc/failures.md``).
      - Rows ``access``, ``access_fast`` and ``current`` in the clean-clone CI of 2026-12-24 at commit 5fc4bdf. ``access_fast`` stands in ``signoff/pending``.
    * - U9
      - On the extracted column, the heavier replica lines move the first passing code up. In the 30 mismatch samples at ss_cold of the same CI run, 18 kept code 6 and one kept code 7 (first pass at 6), so one more step of spread would raise CAL_FAIL.
@@ -227,5 +227,5 @@ Cases found while building the model
    * - V2
      - The drawn column's capture flop takes the sense output about 0.56 ns after SAE_D at tt, so its setup could not be bracketed at ss_cold.
      - Minor
-     - None yet. The model's setup time is taken on the replica's flop, a schematic. The same clock lines slow the access (U8).
+     - The model's setup time is taken on the replica's flop, a schematic. The flop's clock lines have since been shortened and their inverters sized (U8), and the setup was not measured again on the drawn column.
      - ``doc/failures.md``. No row holds it.

@@ -52,7 +52,18 @@ A second `tran` after `reset` in one ngspice run reports "mismatched XSPICE/co-s
 
 ## Slower read and larger current on the drawn column
 
-The first whole-macro runs on the extracted column (clean-clone CI of 2026-12-24) gave an access of 6.04 ns at ss_cold, against 3.63 ns on the schematic, and 108.6 uA at tt and Va 1.2 V, against 49.2 uA. The periphery is drawn one device a row over 70 um, with each net on a vertical track, so the capture flop's internal clock lines carry about 20 fF each and the write bitlines 34 to 38 fF. Calibration also keeps code 5 at ss_cold, one above the schematic. The binding rows are still met (8 ns and 120 uA), but the 5 ns stretch is missed. It is not mended yet.
+The first whole-macro runs on the extracted column (clean-clone CI of 2026-12-24) gave an access of 6.04 ns at ss_cold, against 3.63 ns on the schematic, and 108.6 uA at tt and Va 1.2 V, against 49.2 uA. The periphery is drawn one device a row over 70 um, with each net on a vertical track, so the capture flop's internal clock lines carry about 20 fF each and the write bitlines 34 to 38 fF. Calibration also keeps code 5 at ss_cold, one above the schematic. The binding rows are still met (8 ns and 120 uA), but the 5 ns stretch is missed.
+
+Most of the loss was in the capture flop. On the model bench's reduced deck at ss_cold and Va 0.9 V, SAE to DOUT took 2.35 ns, of which 1.19 ns went in the two clock inverters (SAE_D to CLK_B 0.41 ns, CLK_B to CLK_D 0.78 ns), and the slow CLK_D edge slowed the slave and the output stage too. Three changes were made in turn and each was measured with `signoff sim signoff/sinew_boost.toml model --corner ss_cold` on 2026-12-24, with the data column's sign-off (DRC, LVS, extraction) passing after each:
+
+| Attempt | Change | SAE to DOUT (ns) | Access, reduced deck (ns) |
+|---|---|---|---|
+| none | | 2.35 | 5.87 |
+| 1 | The clock inverters are placed among the eight transfer gates they drive, so the CLK_B and CLK_D tracks shrink from 28 and 38 um to 22 and 19 um, and from 18.6 and 21.7 fF to 16.0 and 12.9 fF | 1.99 | 5.51 |
+| 2 | The clock inverters are sized for the drawn wire, 0.80/0.60 um for CLK_B and 1.00/0.50 um for CLK_D in place of 0.50/0.30 um | 1.47 | 4.99 |
+| 3 | The slave transfer gate goes to 0.50 um on both sides and the master's forward inverter to 0.60/0.50 um, for the 7 fF of drawn wire on SLAVE | 1.27 | 4.77 |
+
+Calibration kept code 5 and all four reads were correct in every run. The active current at tt and Va 1.2 V fell to 102.7 uA on the active bench, because the shorter clock tracks save more charge than the wider devices add. The stand-in for the other fifteen columns' flop clocks on SAE_D in the reduced decks was widened to match.
 
 ## Calibration near the top code at ss_cold
 
@@ -76,4 +87,4 @@ The fifth attempt meets `model_replica` at all seven points, 4.6 to 8.3% short. 
 
 ## Data capture flop samples late on the drawn column
 
-While the model's setup time was measured, the drawn column's capture flop still took the sense output 0.56 ns after the SAE_D edge at tt, and at ss_cold it still captured with SAE_D 1 ns ahead of the bitline's trip, so no setup could be bracketed there. The flop's internal clock phases ride on the 20 fF clock lines of the drawn periphery and open the master late. The model's setup time is therefore measured on the replica's flop, which is a schematic. This is the same cause as the slower read above and is not mended yet.
+While the model's setup time was measured, the drawn column's capture flop still took the sense output 0.56 ns after the SAE_D edge at tt, and at ss_cold it still captured with SAE_D 1 ns ahead of the bitline's trip, so no setup could be bracketed there. The flop's internal clock phases ride on the 20 fF clock lines of the drawn periphery and open the master late. The model's setup time is therefore measured on the replica's flop, which is a schematic. This is the same cause as the slower read above, whose three changes to the flop's clocking have since shortened SAE to DOUT from 2.35 to 1.27 ns at ss_cold. The setup was not measured again on the drawn column.

@@ -4,20 +4,26 @@ The data column of cells/data_column.sp is drawn by layout/data_column.py, a sho
 
 ![The drawn column, turned 90 degrees, with the array on the left and the periphery on the right](layout.png)
 
+The picture is drawn from the GDS by scripts/plot_layout.py (`make layout-plot`) with the kit's layer colours.
+
 ## Floor plan
 
 The origin is the lower left corner of the column.
 
 | Region | Height (um) | Contents |
 |---|---|---|
-| Array | 70.10 to 117.78 | 16 cells at a pitch of 2.98 um, rows 2k and 2k+1 mirrored about the VAA rail between them |
-| Read periphery | 58.2 to 70.1 | sense pmos and nmos stack, the flop input pmos, precharge |
-| Flop | 18.1 to 58.2 | clock inverters, master, slave, output inverter, DIN inverter |
+| Array | 71.07 to 118.75 | 16 cells at a pitch of 2.98 um, rows 2k and 2k+1 mirrored about the VAA rail between them |
+| Read periphery | 60.6 to 71.1 | sense pmos and nmos stack, precharge |
+| Flop | 18.1 to 60.6 | master inverters, transfer gates and clock inverters, slave, output inverter, DIN inverter |
 | Write driver | 0 to 18.1 | pull-ups on VAA and the two pull-down stacks |
 
 A cell stacks, from its VSS rail upward, the RWL and WWL lanes, the n strips, the cross-coupling gap and the long pull-ups in the well. The n strip of the core holds both access devices and both pull-downs. The read port is a second n strip beside it at the left, whose read driver gate takes Q from the cross-coupling gap. The rows of a pair share their VAA rail, their well and the well tie, and each pair shares its VSS rail and substrate tie with the next pair. Diffusion contacts are not shared between rows.
 
-The periphery is drawn one device to a row. Each device is a horizontal strip whose three terminals run right on their own Metal1 lanes to vertical tracks at x = 1.38 + 0.41 k um (k = 0 to 6) on Metal2 or Metal3. RBL has an inner track at x = 0.95 on Metal4 over the devices, so its gate stubs stay short. Supply terminals on the left are joined by a Metal1 spine instead. The script checks that no two nets share a track over the same height, and stops if they do.
+The periphery is drawn one device to a row. Each device is a horizontal strip whose three terminals run right on their own Metal1 lanes to vertical tracks at x = 1.38 + 0.41 k um (k = 0 to 6) on Metal2 or Metal3. RBL has an inner track at x = 0.95 on Metal4 over the devices, so its gate stubs stay short. Supply terminals on the left are joined by a Metal1 spine instead. Below the read periphery, SLAVE_F of the flop uses the inner track on Metal2.
+
+The flop's clock inverters and the eight transfer gates that CLK_B and CLK_D drive are placed in one run of rows, with the master and slave inverters outside it. This keeps the clock tracks about 22 and 19 um long. Spread over the flop, they were 28 and 38 um long and carried 18.6 and 21.7 fF, which delayed the capture by about 0.36 ns at ss_cold.
+
+The script checks that no two nets share a track over the same height, and stops if they do.
 
 ## Lines and layers
 
@@ -66,21 +72,22 @@ These figures come from runs on 2026-12-24. DRC, LVS, the area and the fault com
 |---|---|
 | DRC, kit deck with the extra rules, density and antennas not run | 0 errors |
 | LVS | match |
-| Size | 4.40 x 117.97 um |
-| Area | 519.1 um2 |
+| Size | 4.40 x 118.94 um |
+| Area | 523.3 um2 |
 | Planted fault layout_bitlines | caught by lvs |
 
 | Net | Extracted capacitance (fF) |
 |---|---|
-| RBL | 10.62 |
-| WBL | 37.55 |
-| WBLB | 33.51 |
+| RBL | 10.09 |
+| WBL | 37.82 |
+| WBLB | 29.88 |
 | Each WWLn across the column | 1.90 (WWL0 1.91) |
-| Each RWLn across the column | 1.81 (RWL0 1.72, RWL15 1.71) |
-| SENSE | 3.00 |
-| DOUT | 3.63 |
+| Each RWLn across the column | 1.81 (RWL0 1.73, RWL15 1.71) |
+| SENSE | 4.78 |
+| DOUT | 2.07 |
+| CLK_B, CLK_D of the flop | 15.99, 12.85 |
 
-The column_read bench (benches/column_read.sp) raises RWL5 through a kit buffer on the extracted column, with row 5 holding 1, and the fifteen read gates and the wire (27 fF, below) of the other columns on RWL5. DOUT is loaded by a kit buffer and 5 fF. The bench prints rwl_to_sense_ns, from RWL5 at 50% to SENSE at 50%, and the project row column_read holds it to at most 1.2 ns at ss_cold. The first table came from `signoff sim signoff/data_column.toml column_read --corner CORNER` on the extracted column without mismatch, with 10 fF of wire on RWL5. With the 27 fF that the extraction gives, `signoff run signoff/data_column.toml` of 2026-12-24 measured 1.166 ns at ss_cold.
+The column_read bench (benches/column_read.sp) raises RWL5 through a kit buffer on the extracted column, with row 5 holding 1, and the fifteen read gates and the wire (27 fF, below) of the other columns on RWL5. DOUT is loaded by a kit buffer and 5 fF. The bench prints rwl_to_sense_ns, from RWL5 at 50% to SENSE at 50%, and the project row column_read holds it to at most 1.2 ns at ss_cold. The first table came from `signoff sim signoff/data_column.toml column_read --corner CORNER` on the extracted column without mismatch, with 10 fF of wire on RWL5. With the 27 fF that the extraction gives, `signoff run signoff/data_column.toml` of 2026-12-24 measured 1.162 ns at ss_cold.
 
 | Corner | rwl_to_sense_ns, 10 fF on RWL5 |
 |---|---|
@@ -90,7 +97,7 @@ The column_read bench (benches/column_read.sp) raises RWL5 through a kit buffer 
 | sf_cold | 0.837 |
 | fs_hot | 0.651 |
 
-The schematic column alone gives 0.462 ns at ss_cold (the same command with --schematic), with no wire on RBL at all. The drawn RBL carries 10.6 fF of wiring, about 6 fF of it to VSS and the substrate, which more than doubles the bitline's capacitance.
+The schematic column alone gives 0.462 ns at ss_cold (the same command with --schematic), with no wire on RBL at all. The drawn RBL carries 10.1 fF of wiring, about 6 fF of it to VSS and the substrate, which more than doubles the bitline's capacitance.
 
 ## Wire loads outside the column
 
@@ -98,7 +105,7 @@ Every bench that instantiates data_column simulates the extracted column, which 
 
 | Line | Load | Where it comes from |
 |---|---|---|
-| Replica RRBL | 10.6 fF | the drawn RBL's wiring, so that the replica bitline is loaded like a data bitline |
+| Replica RRBL | 10.6 fF | the drawn RBL's wiring before the flop was regrouped (10.1 fF since), so that the replica bitline is loaded at least like a data bitline |
 | Replica RRWL | 28.8 fF | 16 columns of 1.8 fF, the wiring of a data RWL across the macro |
 | Dummy WWL (WWL_DONE) | 30.4 fF | 16 columns of 1.9 fF, the wiring of a data WWL across the macro |
 | RWL of the 15 columns a bench leaves out | 27.0 fF | 15 columns of 1.8 fF (read_path and column_read) |
