@@ -73,11 +73,12 @@ model-check: setup all
 model-sweep: setup all
 	signoff sim $(CONFIG) model --corner tt --at va=0.9,1.0,1.1,1.2 -j 4 --out build/model_sweep
 
-# Datasheet from a sign-off run (RUN, default build/signoff) and the Va sweep; RUN_NAME names the run
+# Datasheet from a sign-off run (RUN, default build/signoff) and the Va sweep; RUN_NAME and SWEEP_NAME name them
 RUN ?= build/signoff
 datasheet: setup
 	@test -n "$(RUN_NAME)" || { echo "datasheet: set RUN_NAME to the run that made the figures"; exit 1; }
-	$(PYTHON) scripts/make_datasheet.py --run $(RUN) --sweep build/model_sweep --name "$(RUN_NAME)"
+	@test -n "$(SWEEP_NAME)" || { echo "datasheet: set SWEEP_NAME to the run of make model-sweep"; exit 1; }
+	$(PYTHON) scripts/make_datasheet.py --run $(RUN) --sweep build/model_sweep --name "$(RUN_NAME)" --sweep-name "$(SWEEP_NAME)"
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

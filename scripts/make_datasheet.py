@@ -41,6 +41,12 @@ MODEL_SOURCES = {
     "replica_error_pct": "model against schematic replica",
 }
 
+# Benches that run no process corner of their own
+NO_CORNER = {
+    "RTL in Icarus": "no corner",
+    "routed logic": "slow and fast Liberty",
+}
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*({NUMBER})(?:\s|$)")
 
@@ -146,7 +152,8 @@ def row_lines(rows, table):
             raise MeasurementError(f"row {row['name']} is not in the run's table")
         worst, unit = entry["Worst"], row.get("unit", "")
         spare = f"{margin(row, float(worst)):.4g}" if worst else ""
-        lines.append(f"| {row['about']} | {limit_text(row)} | {worst} | {unit} | {entry['Where']} "
+        where = NO_CORNER.get(row["source"], entry["Where"])
+        lines.append(f"| {row['about']} | {limit_text(row)} | {worst} | {unit} | {where} "
                      f"| {spare} | {row['source']} | {status_word(entry['Status'])} |")
     return lines
 
@@ -204,17 +211,20 @@ def plot_write_margin(values, out):
 
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     series = (("wwl_margin", "Va 0.9 V, Vmax 1.14 V"), ("wwl_margin_high_va", "Va = Vmax = 1.14 V"))
+    rows = {row for row, _ in series}
+    corners = [corner for corner in CORNERS
+               if any(name in rows and where.split()[0] == corner for name, where, _ in values)]
     for index, (row, label) in enumerate(series):
-        for position, corner in enumerate(CORNERS):
+        for position, corner in enumerate(corners):
             points = [value for name, where, value in values if name == row and where.split()[0] == corner]
             if points:
                 axes.plot([position + 0.15 * index] * len(points), points, "o", alpha=0.5,
                           color=f"C{index}", label=label)
                 label = None
     axes.axhline(150, color="k", linestyle="--", linewidth=1)
-    axes.set_xticks(range(len(CORNERS)), CORNERS)
+    axes.set_xticks(range(len(corners)), corners)
     axes.set_ylabel("margin (mV)")
-    axes.set_title("Write-wordline margin, 30 samples a corner, -20 C at the cold corners", fontsize=9)
+    axes.set_title("Write-wordline margin, -20 C, each point a mismatch sample", fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out)
@@ -256,7 +266,7 @@ def plot_access(sweep_points, corner_points, out):
     plt.close(figure)
 
 
-def build(run, sweep, name, out_doc, out_plots):
+def build(run, sweep, name, sweep_name, out_doc, out_plots):
     macro_spec = os.path.join(run, "sinew_boost", "spec")
     column_spec = os.path.join(run, "data_column", "spec")
     table = read_table(os.path.join(macro_spec, "table.md"))
@@ -299,6 +309,7 @@ def build(run, sweep, name, out_doc, out_plots):
     relative = os.path.relpath(out_plots, os.path.dirname(out_doc))
     text = DATASHEET.format(
         run=name,
+        sweep_name=sweep_name,
         binding="\n".join(row_lines(binding, table)),
         stretch="\n".join(row_lines(stretch, table)),
         project="\n".join(row_lines(project, table)),
@@ -364,6 +375,8 @@ Access is CLK at 50% to DOUT0 at 50% on the reduced deck of the model bench (con
 
 ![Access against Va from the model, with the transistor points]({plots}/access_va.png)
 
+The line of this plot is the model bench at tt for Va 0.9 to 1.2 V, from {sweep_name}. The points are the model bench's runs of the main run above.
+
 ![The drawn data column, turned 90 degrees, array on the left and periphery on the right]({layout}/layout.png)
 
 ## Not met or not built
@@ -381,11 +394,12 @@ def main(argv=None):
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff"))
     parser.add_argument("--sweep", default=os.path.join(ROOT, "build", "model_sweep"))
     parser.add_argument("--name", required=True, help="the run that made the figures, in words")
+    parser.add_argument("--sweep-name", required=True, help="the run of the Va sweep, in words")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.md"))
     parser.add_argument("--plots", default=os.path.join(ROOT, "doc", "datasheet"))
     args = parser.parse_args(argv)
     try:
-        build(args.run, args.sweep, args.name, args.out, args.plots)
+        build(args.run, args.sweep, args.name, args.sweep_name, args.out, args.plots)
     except (MeasurementError, KeyError, StopIteration) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

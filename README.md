@@ -181,7 +181,7 @@ and the tests and sign-off (set-up included) with
 
 `make sim` runs power-up, reset, calibration, a checkerboard and its inverse written to all 16 words and read back, at 50 MHz. CORNER takes tt, ss, ff, sf or fs, and TEMP and VA override the corner's values. `make margins` runs hold SNM, write-wordline margin and leakage with the fixed-seed mismatch run, and the read-path mismatch run at ss_cold and sf_cold. `make layout lvs` draws the data column, extracts it and runs its DRC and LVS (`doc/layout.md`), and `make layout-plot` redraws its picture. `make crossings` runs the short benches at the crossings of the operating range (`doc/crossings.md`), outside CI. `make test` builds the RTL, the generated netlists and the column's layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
-`make model-check` runs the model bench at the five corners and at Va = Vmax (ss_cold at 1.14 V, ff_hot at 1.26 V), and `make model-sweep` runs it at tt for Va 0.9 to 1.2 V. `make datasheet RUN_NAME="..."` builds `doc/datasheet.md` and its plots from a sign-off run (`RUN`, default `build/signoff`) and the sweep. RUN_NAME must name that run, because the datasheet quotes it.
+`make model-check` runs the model bench at the five corners and at Va = Vmax (ss_cold at 1.14 V, ff_hot at 1.26 V), and `make model-sweep` runs it at tt for Va 0.9 to 1.2 V. `make datasheet RUN_NAME="..." SWEEP_NAME="..."` builds `doc/datasheet.md` and its plots from a sign-off run (`RUN`, default `build/signoff`) and the sweep. RUN_NAME and SWEEP_NAME must name those runs, because the datasheet quotes them.
 
 ## CI
 
