@@ -35,9 +35,7 @@ VDIN0_SRC din0_src 0 pwl(0 0 100.2n 0 100.3n {va})
 .control
 set num_threads=1
 save clk rst_n ready cal_fail rrd rq code0 code1 code2 dout0 rwl5 rrwl sae sae_d
-* Cap the step at 0.5 ns as the macro bench does. At 1 ns the power-up ramp stopped
-* with a timestep too small at ss_cold.
-tran 0.5n 479n
+tran 1n 479n
 rusage time
 set wr_vecnames
 set wr_singlescale

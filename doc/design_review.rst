@@ -200,7 +200,7 @@ These came up while the data column was drawn and the mode changes and crossings
      - On the extracted column, access at ss_cold rose from 3.63 to 6.04 ns, past the 5 ns stretch, and the active current at tt and Va 1.2 V from 49.2 to 108.6 uA, over its 60 uA budget and within 10% of the limit. The drawn periphery puts about 20 fF on each clock line of the capture flop and 34 to 38 fF on each write bitline.
      - Serious
      - The capture flop's clock inverters are placed among the transfer gates they drive and sized for the drawn wire, and its slave transfer gate is widened. SAE to DOUT at ss_cold fell from 2.35 to 1.27 ns on the model bench's reduced deck, in three recorded steps (``doc/failures.md``).
-     - Rows ``access``, ``access_fast`` and ``current`` in the clean-clone CI of 2026-12-24 at commit 5fc4bdf. ``access_fast`` stands in ``signoff/pending``.
+     - Rows ``access``, ``access_fast`` and ``current``: 6.043 ns and 108.6 uA in the clean-clone CI of 2026-12-24 at commit 5fc4bdf, 5.075 ns and 102.7 uA in the clean-clone CI of 2026-12-25 at commit 1c979de. ``access_fast`` stands in ``signoff/pending``.
    * - U9
      - On the extracted column, the heavier replica lines move the first passing code up. In the 30 mismatch samples at ss_cold of the same CI run, 18 kept code 6 and one kept code 7 (first pass at 6), so one more step of spread would raise CAL_FAIL.
      - Serious
@@ -222,7 +222,7 @@ Cases found while building the model
    * - V1
      - The model's replica time was 16 to 26% short of the transistors' and its first passing code 1 to 2 low, while its access still agreed within 11%. RRWL lifts RRBL 108 to 147 mV above Va through the sixteen read-access devices before the discharge, and the reference cell's current falls away below the trip point.
      - Serious
-     - The model starts each bitline at its peak, Va plus its measured kick, at the time the kick deck finds after the wordline's mid-point on the row decoder's own RRWL edge, and reads the current half-way from there to the trip point; the capture setup is timed on the reference cell's own discharge. The replica time is then 4.6 to 8.3% short at the seven points (model bench runs of 2026-12-24). The first passing code still misses cal_ctrl's by one at three points, because the transistors' bisection and their calibration disagree by one code at five (``doc/failures.md``).
+     - The model starts each bitline at its peak, Va plus its measured kick, at the time the kick deck finds after the wordline's mid-point on the row decoder's own RRWL edge, and reads the current half-way from there to the trip point; the capture setup is timed on the reference cell's own discharge. The replica time is then 4.6 to 8.3% short at the seven points (model bench runs of 2026-12-24, and the same figures in the clean-clone CI of 2026-12-25 at commit 1c979de). The first passing code still misses cal_ctrl's by one at three points, because the transistors' bisection and their calibration disagree by one code at five (``doc/failures.md``).
      - Rows ``model_replica`` and ``model_code`` and their Va = Vmax rows; ``model_code`` and its Va = Vmax rows stand in ``signoff/pending``.
    * - V2
      - The drawn column's capture flop takes the sense output about 0.56 ns after SAE_D at tt, so its setup could not be bracketed at ss_cold.

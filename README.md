@@ -42,59 +42,28 @@ Every block is a SPICE subcircuit on sg13_lv MOS in `cells/`, the calibration lo
 
 ## Results
 
-Worst figures over the corners and mismatch samples, from `build/signoff/*/spec/table.md` of the clean-clone `.ci/run` of 2026-12-24 at commit 5fc4bdf (`signoff run` on both configurations: `signoff/sinew_boost.toml` ended SIGNOFF OPEN, `signoff/data_column.toml` SIGNOFF PASS). In the Netlist column, "extracted column" means that the bench simulates the drawn data column from its extraction (capacitance only) with every other block on its schematic, and "schematic" means that the bench holds no data column. The rows that are not measured are parts not built yet, listed in `signoff/pending`. The stretch row `access_fast` is missed on the extracted column, and `signoff/pending` lists it too.
+The locked rows of the specification, with their worst figures over the corners and mismatch samples, from `build/signoff/sinew_boost/spec/table.md` of the clean-clone `.ci/run` of 2026-12-25 at commit 1c979de. There `signoff run` ended SIGNOFF OPEN on `signoff/sinew_boost.toml`, with only the pending model code rows failing, and SIGNOFF PASS on `signoff/data_column.toml`. "Extracted column" means that the bench simulates the drawn data column from its extraction (capacitance only) with every other block on its schematic. The project rows, the access before calibration and the plots are in the datasheet (`doc/datasheet.md`), built from the same run.
 
 | Row | Limit | Worst | Unit | Where | Range | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | `function_tt`: Checkerboard and inverse written and read back, whole macro, typical corner | at least 32 | 32 |  | tt | 32 to 32 | extracted column | met |
 | `function`: Checkerboard and inverse written and read back, whole macro, every corner | at least 32 | 32 |  | tt | 32 to 32 | extracted column | met |
-| `access`: Read access, clock edge to valid data after calibration, Va 0.9 V, extracted data column | at most 8 | 6.043 | ns | ss_cold | 2.885 to 6.043 | extracted column | met |
+| `access`: Read access, clock edge to valid data after calibration, Va 0.9 V, extracted data column | at most 8 | 5.075 | ns | ss_cold | 2.491 to 5.075 | extracted column | met |
 | `ready`: Reset release to ready, supplies settled, 50 MHz clock | at most 64 | 11 | cycles | fs_hot | 9 to 11 | extracted column | met |
 | `wwl_margin`: Write-wordline margin, Vmax less the lowest wordline voltage that still writes, Va 0.9 V, Vmax 1.14 V, -20 C | at least 150 | 397.03 | mV | sf_cold temp=-20 va=0.9 vdd=1.14 sample 22 | 397.03 to 570.94 | schematic | met |
 | `hold_snm`: Hold static noise margin, Va 0.9 V, worst corner and mismatch sample | at least 120 | 307.88 | mV | ff_hot va=0.9 sample 13 | 307.88 to 413.12 | schematic | met |
 | `standby`: Array standby current per bit over 256 bits, wordlines low, bitlines precharged, Va 0.9 V, fast, 85 C | at most 2 | 1.16 | nA | ff_hot temp=85 va=0.9 | 1.16 to 1.16 | extracted column | met |
-| `current`: Current from both rails, alternating write and read at 50 MHz, typical, Va 1.2 V | at most 120 | 108.6 | uA | tt va=1.2 | 108.6 to 108.6 | extracted column | met |
-| `agreement`: Model access time against the transistors with the extracted data column | at most 15 |  | % |  |  | not built | not measured |
+| `current`: Current from both rails, alternating write and read at 50 MHz, typical, Va 1.2 V | at most 120 | 102.7 | uA | tt va=1.2 | 102.7 to 102.7 | extracted column | met |
+| `agreement`: Model access time against the transistors with the extracted data column | at most 15 | 5.5957 | % | sf_cold | 0.039011 to 5.5957 | model against extracted column | met |
 | `low_va`: Write and read both pass at Va 0.8 V, typical corner | at least 8 | 8 |  | tt va=0.8 | 8 to 8 | extracted column | met (stretch) |
-| `access_fast`: Read access at most 5 ns, Va 0.9 V, worst corner | at most 5 | 6.043 | ns | ss_cold | 2.885 to 6.043 | extracted column | missed (stretch) |
-| `logic_bench`: Self-checking bench of the calibration logic around the real-number model | at most 0 |  |  |  |  | not built | not measured |
-| `logic_reset`: Reset test in Icarus, outputs that are unknown after reset | at most 0 |  |  |  |  | not built | not measured |
-| `flow_setup`: Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  | not built | not measured |
-| `flow_hold`: Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  | not built | not measured |
-| `flow_violations`: Router and antenna violations of the routed logic | at most 0 |  |  |  |  | not built | not measured |
-| `cal_guard`: Calibration keeps the first passing code plus one guard step, with CAL_FAIL low | at least 1 | 1 |  | tt | 1 to 1 | extracted column | met |
-| `cal_acts`: Code 0 fails at the slow corner, so the calibration acts | at least 1 | 4 |  | ss_cold | 4 to 4 | extracted column | met |
-| `wwl_margin_high_va`: Both values write with positive wordline margin at Va = Vmax = 1.14 V, -20 C | at least 5 | 315 | mV | ss_cold temp=-20 va=1.14 vdd=1.14 sample 22 | 315 to 400.31 | schematic | met |
-| `standby_state`: Every cell still holds its checkerboard value when the standby current is taken | at least 256 | 256 |  | ff_hot temp=85 va=0.9 | 256 to 256 | extracted column | met |
-| `clk_to_wwl`: CLK at 50% to the write wordline at 90% of Vmax, Va 0.9 V, Vmax 1.26 V | at most 1.5 | 0.89273 | ns | sf_cold va=0.9 vdd=1.26 | 0.89273 to 0.89273 | schematic | met |
-| `delay_t0`: Delay line at code 0, RRWL to SAE, 10 fF load | at most 1.5 | 1.2958 | ns | ss_cold va=0.9 | 0.62405 to 1.2958 | schematic | met |
-| `delay_step_min`: Smallest of the seven code steps of the delay line | at least 0.1 | 0.12977 | ns | ff_hot va=0.9 | 0.12977 to 0.22851 | schematic | met |
-| `delay_step_max`: Largest of the seven code steps of the delay line | at most 0.3 | 0.26065 | ns | ss_cold va=0.9 | 0.15899 to 0.26065 | schematic | met |
-| `sae_fall`: RRWL falling to SAE falling, worst code; precharge waits for it | at most 0.5 | 0.36754 | ns | ss_cold va=0.9 | 0.18412 to 0.36754 | schematic | met |
-| `read_slack`: SAE at the calibrated code after the data sense output, one data bit reading 1 | at least 0 | 0.86654 | ns | ff_hot va=0.9 | 0.86654 to 1.3928 | extracted column | met |
-| `read_slack_mismatch`: Read slack of the calibrated SAE over the data sense output, 30 fixed-seed mismatch samples | at least 0 | 0.68115 | ns | sf_cold va=0.9 sample 8 | 0.68115 to 1.9241 | extracted column | met |
-| `read_slack_high_va`: SAE at the calibrated code after the data sense output, Va = Vmax = 1.26 V | at least 0 | 0.50565 | ns | sf_cold va=1.26 | 0.50565 to 0.59406 | extracted column | met |
-| `input_setup`: Stated 1.0 ns setup less the setup the address latch needs in a write, both edges of ADDR0 | at least 0 | 0.58306 | ns | ss_cold va=0.9 | 0.58306 to 0.73553 | schematic | met |
-| `input_hold`: Stated 0.2 ns hold less the hold the address latch needs in a write, both edges of ADDR0 | at least 0 | 0.29242 | ns | ff_hot va=0.9 | 0.29242 to 0.35289 | schematic | met |
-| `reset_write`: Sweep points where a write completes and no other row is touched, RST_N falling 0.5 to 0.1 ns before the write's edge or 2 to 9 ns after it | at least 6 | 6 |  | ss_cold | 6 to 6 | extracted column | met |
-| `reset_write_cell`: Smallest split of the written cell over the reset sweep, at least half of Va 0.9 V | at least 450 | 899.98 | mV | ff_hot | 899.98 to 900 | extracted column | met |
-| `reset_write_wordline`: Shortest time WWL5 spends above 90% of Vmax in the reset sweep, at least the 10 ns high phase less the 1.5 ns CLK-to-WWL budget | at least 8.5 | 9.8314 | ns | ss_cold | 9.8314 to 9.8697 | extracted column | met |
-| `bypass_ready`: Reset release to READY with CAL_BYPASS high, in clock edges | at most 3 | 3 |  | ss_cold | 3 to 3 | extracted column | met |
-| `bypass_code`: Delay code in use with CAL_BYPASS high | at least 4, at most 4 | 4 |  | ss_cold | 4 to 4 | extracted column | met |
-| `second_reset_reads`: A read of 1 before a second reset and a read of 0 after its calibration return the data | at least 2 | 2 |  | ss_cold | 2 to 2 | extracted column | met |
-| `second_reset_hold`: Largest move of DOUT0 through the calibration reads after a second reset, below 10% of Va 0.9 V | at most 90 | 2.4647 | mV | ss_cold | 0.0505 to 2.4647 | extracted column | met |
-| `second_reset_cal`: The calibration after a second reset keeps the first pass plus one guard step | at least 1 | 1 |  | ss_cold | 1 to 1 | extracted column | met |
-| `power_up_wordlines`: Largest write wordline, WWL_DONE included, from supplies settled to the first write; Vmax first (order 0) or Va first (order 1) | at most 100 | 1.8877 | mV | ff_hot order=0 | 1.1708 to 1.8877 | extracted column | met |
-| `power_up_ramp_wordlines`: Largest write wordline, WWL_DONE included, while the supplies come up in either order, below an access device's threshold | at most 200 | 114.4 | mV | sf_cold order=1 | 34.803 to 114.4 | extracted column | met |
-| `power_up_cal`: Calibration after power-up in either supply order keeps the first pass plus one guard step | at least 1 | 1 |  | sf_cold order=0 | 1 to 1 | extracted column | met |
-| `power_up_reads`: A 0 and a 1 written and read back after power-up in either supply order | at least 2 | 2 |  | sf_cold order=0 | 2 to 2 | extracted column | met |
-| `dvs_wordlines`: Va/2 less the highest write wordline while Va ramps from Vmax to 0.9 V and back at 0.3 V/us, clock stopped | at least 0 | 450 | mV | sf_cold va=1.26 | 450 to 450 | extracted column | met |
-| `dvs_bits`: Cells of the column that hold their value through the Va ramp | at least 16 | 16 |  | sf_cold va=1.26 | 16 to 16 | extracted column | met |
-| `dvs_cal`: Recalibration after the Va ramp keeps the first pass plus one guard step | at least 1 | 1 |  | sf_cold va=1.26 | 1 to 1 | extracted column | met |
-| `dvs_reads`: A 0 and a 1 read back after the Va ramp and recalibration | at least 2 | 2 |  | sf_cold va=1.26 | 2 to 2 | extracted column | met |
-| `column_read`: RWL5 at 50% to the sense output at 50%, row 5 holding 1, drawn column, Va 0.9 V | at most 1.2 | 1.1664 | ns | ss_cold | 1.1664 to 1.1664 | extracted column | met |
+| `access_fast`: Read access at most 5 ns, Va 0.9 V, worst corner | at most 5 | 5.075 | ns | ss_cold | 2.491 to 5.075 | extracted column | missed (stretch) |
+| `logic_bench`: Self-checking bench of the calibration logic around the real-number model | at most 0 | 0 |  | no corner | 0 to 0 | RTL in Icarus | met |
+| `logic_reset`: Reset test in Icarus, outputs that are unknown after reset | at most 0 | 0 |  | no corner | 0 to 0 | RTL in Icarus | met |
+| `flow_setup`: Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 3.7757 | ns | slow and fast Liberty | 3.7757 to 3.7757 | routed logic | met |
+| `flow_hold`: Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.0951 | ns | slow and fast Liberty | 0.0951 to 0.0951 | routed logic | met |
+| `flow_violations`: Router and antenna violations of the routed logic | at most 0 | 0 |  | slow and fast Liberty | 0 to 0 | routed logic | met |
 
-The drawn column made the read slower and the active current larger than on the schematic (access 3.63 ns and 49.2 uA there). Its extraction puts about 20 fF on each internal clock line of the capture flop and 34 to 38 fF on each write bitline, because the periphery is drawn one device a row over 70 um (`doc/layout.md`), and calibration keeps code 5 at ss_cold where the schematic kept 4. No run has yet split the slower access between these causes.
+The stretch row `access_fast` is missed by 75 ps at ss_cold, where the worst read is a falling DOUT, and stands in `signoff/pending`. On the schematic the access was 3.63 ns. The drawn periphery first put about 20 fF on each clock line of the capture flop and gave 6.04 ns. Regrouping the flop and sizing its clock inverters and slave gate for the drawn wire brought it to 5.075 ns, and the active current from 108.6 to 102.7 uA (`doc/failures.md`).
 
 ## Ports
 

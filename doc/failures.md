@@ -62,13 +62,13 @@ Most of the loss was in the capture flop. On the model bench's reduced deck at s
 | 1 | The clock inverters are placed among the eight transfer gates they drive, so the CLK_B and CLK_D tracks shrink from 28 and 38 um to 22 and 19 um, and from 18.6 and 21.7 fF to 16.0 and 12.9 fF | 1.99 | 5.51 |
 | 2 | The clock inverters are sized for the drawn wire, 0.80/0.60 um for CLK_B and 1.00/0.50 um for CLK_D in place of 0.50/0.30 um | 1.47 | 4.99 |
 | 3 | The slave transfer gate goes to 0.50 um on both sides and the master's forward inverter to 0.60/0.50 um, for the 7 fF of drawn wire on SLAVE | 1.27 | 4.77 |
-| 4 | The slave transfer gate and the master's forward inverter go to 1.00 um on both sides, and the output NMOS from 0.60 to 1.00 um | 1.14 | 4.66 |
+| 4, withdrawn | The slave transfer gate and the master's forward inverter go to 1.00 um on both sides, and the output NMOS from 0.60 to 1.00 um | 1.14 | 4.66 |
 
 Calibration kept code 5 and all four reads were correct in every run. The active current at tt and Va 1.2 V fell to 102.7 uA on the active bench, because the shorter clock tracks save more charge than the wider devices add. The stand-in for the other fifteen columns' flop clocks on SAE_D in the reduced decks was widened to match.
 
 After the third change the clean-clone CI at commit 1c979de measured 5.075 ns at ss_cold on the whole macro, and the worst read was a falling DOUT (4.978 ns for a rising one). The reduced deck times only reads of 1, so it had hidden this. A short deck reading 1 and then 0 at ss_cold showed SAE to DOUT at 1.27 ns rising and 1.40 ns falling, with 0.47 ns from CLK_B to SLAVE rising, because the 0.50 um transfer gate passed the 1 onto SLAVE against the keeper, and 0.48 ns from SLAVE to DOUT through the 0.60 um output NMOS. The fourth change brought these to 1.14 and 1.07 ns on the drawn column, and the reduced deck's reads to 4.66 ns rising and 4.55 ns falling. A wider SAE_D driver in control (12 um in place of 8 um) was tried with it on the reduced deck and dropped, because its gate slowed SAE to SAE_D by 10 ps.
 
-With the fourth change, the reduced deck's read path stopped with a timestep too small during the 5 ns power-up ramp at ss_cold, 3.09 ns into the run. It ran to its end with the step capped at 0.5 ns, as in the macro bench, in place of 1 ns, and the model bench's read path now uses that step.
+With the fourth change, the reduced deck's read path stopped with a timestep too small during the 5 ns power-up ramp at ss_cold, 3.09 ns into the run, and ran to its end with the step capped at 0.5 ns as in the macro bench. The clean-clone CI at commit a289171, with that cap in the model bench only, measured 4.853 ns at ss_cold on the whole macro, so `access_fast` was met there. The same run stopped with a timestep too small in reset_write and second_reset at ss_cold (3.09 ns, in the power-up ramp) and in the model bench's read path at tt (372 ns, with the cap), so those rows gave no value and the run failed. There was no time to find the cause before the release, so the fourth change was withdrawn and the third stands. The power-up ramp of the reduced decks, 5 ns for every supply, is the first suspect, since the power_up bench needed a slower ramp for the same error.
 
 ## Calibration near the top code at ss_cold
 
@@ -86,7 +86,7 @@ The model bench compares the model's replica time (bitline trip plus capture set
 | 4 | The block decks drive RRWL through the row decoder's own last stage with the delay line's input on it, as the top level does, in place of a kit buffer; the setup is timed on the reference cell's own discharge from 50 mV above the trip point | 5.5 to 15.4% short (15.4% at ss_cold) | 0 at tt, ff_hot, sf_cold and ss_cold at 1.14 V; -1 at ss_cold, fs_hot and ff_hot at 1.26 V |
 | 5 | The discharge starts at the bitline's peak, which the kick deck times after the wordline's mid-point (-4 ps at ff_hot at 1.26 V to 176 ps at ss_cold on RRWL) | 4.6 to 8.3% short (8.3% at ss_cold) | 0 at tt, ss_cold, ff_hot and fs_hot; +1 at sf_cold and ss_cold at 1.14 V; -1 at ff_hot at 1.26 V |
 
-The access agreement, the locked row, was met in every attempt (10.7% at worst in the first, 6.5% in the third, 6.0% in the fifth). The fourth attempt showed that the kit buffer of the earlier block decks had hidden the wordline's own edge: on the decoder's slower edge the read stack only wins over the coupling 0.09 ns (tt) to 0.18 ns (ss_cold) after RRWL's mid-point, as the fifth attempt's kick deck measures, and the fifth starts the equation there. The capture setup is now timed on the reference cell's own discharge below the trip point, so the replica row checks the bitline equation from the wordline to the trip point and not the capture.
+The access agreement, the locked row, was met in every attempt (10.7% at worst in the first, 6.5% in the third, 6.0% in the fifth, and 5.6% at sf_cold in the clean-clone CI of 2026-12-25 at commit 1c979de). The fourth attempt showed that the kit buffer of the earlier block decks had hidden the wordline's own edge: on the decoder's slower edge the read stack only wins over the coupling 0.09 ns (tt) to 0.18 ns (ss_cold) after RRWL's mid-point, as the fifth attempt's kick deck measures, and the fifth starts the equation there. The capture setup is now timed on the reference cell's own discharge below the trip point, so the replica row checks the bitline equation from the wordline to the trip point and not the capture.
 
 The fifth attempt meets `model_replica` at all seven points, 4.6 to 8.3% short. The code rows stay out of reach, for a reason in the transistor decks themselves. Against the code delays of the delay-line deck, the transistors' bisected replica time gives a first pass one code above the one cal_ctrl finds on the reduced read-path deck at five of the seven points (tt, ss_cold, ff_hot, sf_cold and ss_cold at 1.14 V), and the same one at fs_hot and ff_hot at 1.26 V. No model can land on both. The fifth model lands on cal_ctrl's code at tt, ss_cold, ff_hot and fs_hot, on the bisection's at sf_cold and ss_cold at 1.14 V (+1 against cal_ctrl), and on neither at ff_hot at 1.26 V, where its replica time of 0.657 ns falls 8 ps under code 4's delay of 0.665 ns while the transistors' is 0.698 ns (-1). One delay step is 0.086 to 0.25 ns. The next thing to try is in the transistors: the bisection deck drives SAE from a kit buffer with 10 fF, while the read path drives it from the delay line into control and the replica flop, and the two have not been run side by side.
 

@@ -24,13 +24,16 @@ After all four, a macro run took 29 to 35 minutes, and at ss_cold still more tha
 
 ## Whole CI
 
-| Run of 2026-12-24 | Macro runs | Wall time on 8 cores | CPU-minutes |
+| Run of 2026-12-24 or 25 | Macro runs | Wall time on 8 cores | CPU-minutes |
 |---|---|---|---|
 | `signoff run signoff/sinew_boost.toml -j 8`, Sparse | 10 | 89 min | 488 |
 | Clean-clone `.ci/run`, KLU, empty HOME | 10 | 63.5 min | 378 |
 | Clean-clone `.ci/run`, KLU, empty HOME, shared row-decoder loads | 10 | 60.6 min | 374 |
 | Clean-clone `.ci/run` at commit 5fc4bdf, extracted data column, both configurations at once | 5 | 58.8 min | 446 |
 | Clean-clone `.ci/run` at commit e54f6ae, the same design | 5 | 55.6 min | 425 |
+| Clean-clone `.ci/run` at commit 3773ecf, with the model, logic, reset and flow benches | 5 | 56.2 min | 334 |
+| Clean-clone `.ci/run` at commit 1c979de, capture flop regrouped | 5 | 44.8 min | 309 |
+| Clean-clone `.ci/run` at commit a289171, wider flop gates, withdrawn | 5 | 47.7 min | 331 |
 
 In these three runs the macro bench ran ten times rather than five, because rows `access` and `access_fast` named `va = 0.9`, a corner's own value, and signoff ran that as a separate point. Its ten runs took 29.0 (ff_hot) to 34.2 minutes (ss_cold) each and 320 CPU-minutes together, with eight runs sharing the machine, and the two active runs took 11 to 12 minutes each. The locked rows no longer carry that `at`, so the macro bench runs once a corner.
 
@@ -39,3 +42,5 @@ In these three runs the macro bench ran ten times rather than five, because rows
 With the data column drawn, every whole-macro run simulates sixteen extracted columns, each with 673 capacitors, 568 of them between two signal nets. In the clean-clone `.ci/run` of 2026-12-24 at commit 5fc4bdf, the five macro runs took 50.7 (ff_hot) to 57.8 minutes (ss_cold) of ngspice analysis time each, 271 CPU-minutes together, against 29 to 34 minutes on the schematic. The whole CI took 58.8 minutes on 8 cores and 446 CPU-minutes (the shell's `time`), so about 175 CPU-minutes went outside the five macro runs. Of those, the two active runs took 39 minutes of analysis time, and the reduced-deck benches (reset_write, second_reset, power_up and dvs_ramp, nine runs) 36 minutes. The other benches print no analysis time, so their share of the remaining 100 CPU-minutes, set-up and the data column's own configuration included, was not split further.
 
 The second clean-clone run, at commit e54f6ae, gave the same worst figures in 55.6 minutes and 425 CPU-minutes (424 of them counted by `times` in `.ci/run`), with macro runs of 48.5 to 54.4 minutes. The whole CI is therefore over both its 200 CPU-minutes and its 35 minutes, and `ci_cpu` in `signoff/pending` says so. The path is now set by one macro run on the extracted column. The next steps are a periphery drawn with fewer long tracks, which would also drop most of the coupling capacitors, and the real-number model for the long records.
+
+The model bench, the logic and reset tests and the flow joined CI at commit 3773ecf. The model bench runs at seven points, and its reduced read path took 1.9 to 3.7 minutes of CPU at each. In that run the macro runs took 41.9 (ff_hot) to 46.9 minutes (ss_cold) of analysis time. With the capture flop regrouped (commit 1c979de), the clock tracks and their coupling shrank, and the macro runs took 33.2 to 36.9 minutes, so the whole CI fell to 44.8 minutes and 309 CPU-minutes. The run at commit a289171 failed (`doc/failures.md`) and its design was withdrawn. The CPU-minutes are the user and system time that `times` prints in `.ci/run`.
