@@ -359,7 +359,7 @@ VA and VAA must be joined outside the macro. Inputs need 1.0 ns setup and 0.2 ns
 
 ## Access before and after calibration
 
-Access is CLK at 50% to DOUT0 at 50% on the reduced deck of the model bench (control, row decoder, replica, delay line and the extracted data column with the loads of the other fifteen). The mid code 4 is the code that CAL_BYPASS selects, read before any calibration. The model column gives the model's access at code 4.
+Access is CLK at 50% to DOUT0 at 50% for a read of 1 on the reduced deck of the model bench (control, row decoder, replica, delay line and the extracted data column with the loads of the other fifteen). The mid code 4 is the code that CAL_BYPASS selects, read before any calibration. The model column gives the model's access at code 4. A read of 0 can be slower: the whole macro's worst read in the binding rows is a falling DOUT.
 
 | Run | Access at code 4 (ns) | Model at code 4 (ns) | Calibrated code | Access after calibration (ns) |
 |---|---|---|---|---|
