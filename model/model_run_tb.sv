@@ -6,69 +6,20 @@ module model_run_tb;
   localparam real Period = 20.0;
   localparam int ReadyLimit = 64;
 
-  logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
-  logic        me = 1'b0;
-  logic        we = 1'b0;
-  logic [3:0]  addr = '0;
-  logic [15:0] din = '0;
-  logic        cal_bypass = 1'b0;
-  logic [15:0] dout;
-  logic        ready, cal_fail;
-  logic [2:0]  code;
+  `include "macro_ports.svh"
 
   int  ready_cycles;
   int  reads_correct = 0;
   real access_worst = 0.0;
-
-  sinew_boost_top dut (
-      .CLK       (clk),
-      .RST_N     (rst_n),
-      .ME        (me),
-      .WE        (we),
-      .ADDR      (addr),
-      .DIN       (din),
-      .DOUT      (dout),
-      .READY     (ready),
-      .CAL_FAIL  (cal_fail),
-      .CODE      (code),
-      .CAL_BYPASS(cal_bypass)
-  );
-
-  always #(Period / 2) clk = ~clk;
-
-  // Write one word, inputs set up half a period ahead
-  task automatic write_word(input logic [3:0] address, input logic [15:0] data);
-    @(negedge clk);
-    me   = 1'b1;
-    we   = 1'b1;
-    addr = address;
-    din  = data;
-    @(posedge clk);
-    @(negedge clk);
-    me = 1'b0;
-  endtask
 
   // Read one word and time DOUT from the sampling edge
   task automatic read_word(input logic [3:0] address, input logic [15:0] expected);
     real edge_time, access;
     bit driven;
 
-    @(negedge clk);
-    me   = 1'b1;
-    we   = 1'b0;
-    addr = address;
-    @(posedge clk);
+    start_read(address);
     edge_time = $realtime;
-    driven    = 1'b0;
-    fork
-      begin
-        @(dut.core.dout_driven);
-        driven = 1'b1;
-      end
-      #(Period);
-    join_any
-    disable fork;
+    wait_dout(Period, driven);
     if (!driven) $fatal(1, "model_run_tb: the read of word %0d drove no DOUT within a cycle", address);
     access = $realtime - edge_time;
     if (access > access_worst) access_worst = access;

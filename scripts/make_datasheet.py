@@ -163,6 +163,15 @@ def point_folder(bench_folder, where):
     return os.path.join(bench_folder, where.replace("=", "_").replace(" ", "_"))
 
 
+def save_plot(figure, out):
+    """Lay out, write and close one plot."""
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def plot_delay(spec, out):
     import matplotlib.pyplot as plt
 
@@ -176,9 +185,7 @@ def plot_delay(spec, out):
     axes.set_title("Delay line, Va 0.9 V, 10 fF load")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    save_plot(figure, out)
 
 
 def plot_butterfly(spec, where, out):
@@ -201,9 +208,7 @@ def plot_butterfly(spec, where, out):
     axes.set_title(f"Hold butterfly, {where}\nsquare {side * 1e3:.1f} mV", fontsize=9)
     axes.set_aspect("equal")
     axes.legend(fontsize=7, loc="upper right")
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    save_plot(figure, out)
 
 
 def plot_write_margin(values, out):
@@ -226,9 +231,7 @@ def plot_write_margin(values, out):
     axes.set_ylabel("margin (mV)")
     axes.set_title("Write-wordline margin, -20 C, each point a mismatch sample", fontsize=9)
     axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    save_plot(figure, out)
 
 
 def model_points(model_folder):
@@ -261,9 +264,7 @@ def plot_access(sweep_points, corner_points, out):
     axes.set_ylabel("CLK to DOUT after calibration (ns)")
     axes.set_title("Access against Va (x: model at that corner)", fontsize=9)
     axes.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    save_plot(figure, out)
 
 
 def build(run, sweep, name, sweep_name, out_doc, out_plots):

@@ -58,7 +58,7 @@ def compile_bench(testbench, folder):
     """Compile the RTL, the model and one testbench from source into folder."""
     image = os.path.join(folder, os.path.splitext(os.path.basename(testbench))[0] + ".vvp")
     print(f"{testbench}: compiling with iverilog", flush=True)
-    simulate(["iverilog", "-g2012", "-o", image, *MODEL_SOURCES, testbench], image + ".log")
+    simulate(["iverilog", "-g2012", "-I", "verif", "-o", image, *MODEL_SOURCES, testbench], image + ".log")
     return image
 
 
@@ -95,15 +95,20 @@ def run(folder, case_folder=CASE_FOLDER, cases=CASES):
     return {"failures": failures, "ready_cycles_max": ready_cycles_max}
 
 
-def main():
+def print_figures(bench, run_bench, folder):
+    """Run one Icarus bench, print its figures as 'name = N' and return the exit status."""
     try:
-        result = run(run_folder("run"))
+        result = run_bench(folder)
     except BenchError as error:
-        print(f"logic: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value}")
     return 0
+
+
+def main():
+    return print_figures("logic", run, run_folder("run"))
 
 
 if __name__ == "__main__":

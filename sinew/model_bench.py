@@ -223,7 +223,8 @@ def run_model(folder, params):
     """Compile the model with cal_ctrl from source and run it on this corner's parameters."""
     program = os.path.join(folder, "model_run.vvp")
     log = os.path.join(folder, "model_run.log")
-    steps = (["iverilog", "-g2012", "-o", program] + MODEL_SOURCES, ["vvp", "-n", program, f"+params={params}"])
+    steps = (["iverilog", "-g2012", "-I", "verif", "-o", program] + MODEL_SOURCES,
+             ["vvp", "-n", program, f"+params={params}"])
     with open(log, "w") as handle:
         for command in steps:
             status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode

@@ -3,7 +3,8 @@
 import os
 import sys
 
-from sinew.logic import CASE_FOLDER, BenchError, case_path, compile_bench, read_figure, run_folder, simulate
+from sinew.logic import (CASE_FOLDER, BenchError, case_path, compile_bench, print_figures, read_figure, run_folder,
+                         simulate)
 
 # The model needs a parameter set, and any set that calibrates will do
 PARAMETERS = "logic_first_pass_3"
@@ -27,14 +28,7 @@ def run(folder, case_folder=CASE_FOLDER):
 
 
 def main():
-    try:
-        result = run(run_folder("reset"))
-    except BenchError as error:
-        print(f"reset: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value}")
-    return 0
+    return print_figures("reset", run, run_folder("reset"))
 
 
 if __name__ == "__main__":

@@ -9,16 +9,7 @@ module logic_tb;
   localparam logic [2:0] BypassCode = 3'd4;
   localparam logic [15:0] Checkerboard = 16'h5555;
 
-  logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
-  logic        me = 1'b0;
-  logic        we = 1'b0;
-  logic [3:0]  addr = '0;
-  logic [15:0] din = '0;
-  logic        cal_bypass = 1'b0;
-  logic [15:0] dout;
-  logic        ready, cal_fail;
-  logic [2:0]  code;
+  `include "macro_ports.svh"
 
   int failures = 0;
   int case_first_pass;
@@ -26,22 +17,6 @@ module logic_tb;
   int reads_checked = 0;
   bit watch_outputs = 1'b0;
   bit unknown_reported[5];
-
-  sinew_boost_top dut (
-      .CLK       (clk),
-      .RST_N     (rst_n),
-      .ME        (me),
-      .WE        (we),
-      .ADDR      (addr),
-      .DIN       (din),
-      .DOUT      (dout),
-      .READY     (ready),
-      .CAL_FAIL  (cal_fail),
-      .CODE      (code),
-      .CAL_BYPASS(cal_bypass)
-  );
-
-  always #(Period / 2) clk = ~clk;
 
   // Record one failed check
   task automatic fail(input string message);
@@ -148,37 +123,14 @@ module logic_tb;
     $display("logic_tb: %s kept code %0d, CAL_FAIL %b, READY after %0d cycles", label, code, cal_fail, cycles);
   endtask
 
-  task automatic write_word(input logic [3:0] address, input logic [15:0] data);
-    @(negedge clk);
-    me   = 1'b1;
-    we   = 1'b1;
-    addr = address;
-    din  = data;
-    @(posedge clk);
-    @(negedge clk);
-    me = 1'b0;
-  endtask
-
   // Read one word and check DOUT before the next edge
   task automatic read_word(input string label, input logic [3:0] address, input logic [15:0] word);
     logic [15:0] expected;
     bit driven;
 
-    @(negedge clk);
-    me   = 1'b1;
-    we   = 1'b0;
-    addr = address;
-    @(posedge clk);
+    start_read(address);
     expected = expected_read(word);
-    driven   = 1'b0;
-    fork
-      begin
-        @(dut.core.dout_driven);
-        driven = 1'b1;
-      end
-      #(Period - 0.5);
-    join_any
-    disable fork;
+    wait_dout(Period - 0.5, driven);
     reads_checked++;
     if (!driven) fail($sformatf("%s: the read of word %0d drove no DOUT within a cycle", label, address));
     else if (dout !== expected) fail($sformatf("%s: word %0d read %h, expected %h", label, address, dout, expected));

@@ -163,7 +163,7 @@ and the tests and sign-off (set-up included) with
 | `cells/` | One block a file |
 | `rtl/` | Calibration logic and its d_cosim wrapper |
 | `model/` | Real-number model and its top with the macro's ports |
-| `verif/` | Logic bench and reset test |
+| `verif/` | Logic bench, reset test and the macro-port harness they share with the model run |
 | `flow/` | OpenROAD flow configuration and constraints of cal_ctrl |
 | `benches/` | ngspice decks run by signoff |
 | `sinew/` | Measurements (SNM square, macro reads and access, standby), the model bench, and the logic, reset and flow runners |
