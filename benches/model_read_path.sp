@@ -35,7 +35,13 @@ VDIN0_SRC din0_src 0 pwl(0 0 100.2n 0 100.3n {va})
 .control
 set num_threads=1
 save clk rst_n ready cal_fail rrd rq code0 code1 code2 dout0 rwl5 rrwl sae sae_d
-tran 1n 479n
+* Cap the step at 0.5 ns as the macro bench does. At 1 ns the power-up ramp stopped
+* with a timestep too small at ss_cold. With the cap alone the run stopped at tt, 372.6 ns
+* into calibration, with a step of 6.25e-22 s and no node named (caps of 0.25, 0.4 and 1 ns
+* ran through there). A 1 Tohm shunt from every node to ground, 0.9 pA a node at Va 0.9 V
+* beside read currents of microamps, gives every node a DC path, and the run then ended.
+option rshunt=1e12
+tran 0.5n 479n
 rusage time
 set wr_vecnames
 set wr_singlescale

@@ -52,7 +52,9 @@ save xcolumn.q0 xcolumn.q1 xcolumn.q2 xcolumn.q3 xcolumn.q4 xcolumn.q5 xcolumn.q
 save xcolumn.q8 xcolumn.q9 xcolumn.q10 xcolumn.q11 xcolumn.q12 xcolumn.q13 xcolumn.q14 xcolumn.q15
 save xcolumn.qb0 xcolumn.qb1 xcolumn.qb2 xcolumn.qb3 xcolumn.qb4 xcolumn.qb5 xcolumn.qb6 xcolumn.qb7
 save xcolumn.qb8 xcolumn.qb9 xcolumn.qb10 xcolumn.qb11 xcolumn.qb12 xcolumn.qb13 xcolumn.qb14 xcolumn.qb15
-tran 1n 559n
+* Cap the step at 0.5 ns as the macro bench does. At 1 ns the 5 ns power-up ramp
+* stopped with a timestep too small at ss_cold once the capture flop was widened.
+tran 0.5n 559n
 rusage totiter traniter tranpoints time
 write reset_write.raw
 

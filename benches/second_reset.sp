@@ -31,7 +31,9 @@ VDIN0_SRC din0_src 0 pwl(0 0 280.2n 0 280.3n {va})
 .control
 set num_threads=1
 save clk rst_n ready cal_fail rrd rq code0 code1 code2 dout0 va
-tran 1n 619n
+* Cap the step at 0.5 ns as the macro bench does. At 1 ns the 5 ns power-up ramp
+* stopped with a timestep too small at ss_cold once the capture flop was widened.
+tran 0.5n 619n
 rusage totiter traniter tranpoints time
 write second_reset.raw
 

@@ -55,8 +55,8 @@ XMC2N CLK_D CLK_B VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 * drives the slave's drawn wire through its transfer gate.
 XMT1N D CLK_B MASTER VSS sg13_lv_nmos w=0.20u l=0.13u
 XMT1P D CLK_D MASTER VDD sg13_lv_pmos w=0.20u l=0.13u
-XMM1P MASTER_B MASTER VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XMM1N MASTER_B MASTER VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XMM1P MASTER_B MASTER VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XMM1N MASTER_B MASTER VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XMM2P MASTER_F MASTER_B VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XMM2N MASTER_F MASTER_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMT2N MASTER_F CLK_D MASTER VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -64,9 +64,10 @@ XMT2P MASTER_F CLK_B MASTER VDD sg13_lv_pmos w=0.15u l=0.13u
 
 * slave, open while CLK is high
 * The transfer gate is wider than the keeper so it overrides it quickly,
-* and wide enough for about 7 fF of drawn wire on SLAVE.
-XMT3N MASTER_B CLK_D SLAVE VSS sg13_lv_nmos w=0.50u l=0.13u
-XMT3P MASTER_B CLK_B SLAVE VDD sg13_lv_pmos w=0.50u l=0.13u
+* and wide enough to pass either value onto the drawn SLAVE wire and the
+* output inverter within about 0.3 ns at ss_cold.
+XMT3N MASTER_B CLK_D SLAVE VSS sg13_lv_nmos w=1.00u l=0.13u
+XMT3P MASTER_B CLK_B SLAVE VDD sg13_lv_pmos w=1.00u l=0.13u
 XMS1P SLAVE_B SLAVE VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XMS1N SLAVE_B SLAVE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMS2P SLAVE_F SLAVE_B VDD VDD sg13_lv_pmos w=0.15u l=0.13u
@@ -75,8 +76,9 @@ XMT4N SLAVE_F CLK_B SLAVE VSS sg13_lv_nmos w=0.15u l=0.13u
 XMT4P SLAVE_F CLK_D SLAVE VDD sg13_lv_pmos w=0.15u l=0.13u
 
 * output buffer, sized for a standard-cell input and its routing
+* The NMOS is as wide as the PMOS because a falling DOUT set the worst access.
 XMOP Q SLAVE VDD VDD sg13_lv_pmos w=1.00u l=0.13u
-XMON Q SLAVE VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XMON Q SLAVE VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 
 .ends data_column_flop
 

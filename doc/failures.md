@@ -62,13 +62,15 @@ Most of the loss was in the capture flop. On the model bench's reduced deck at s
 | 1 | The clock inverters are placed among the eight transfer gates they drive, so the CLK_B and CLK_D tracks shrink from 28 and 38 um to 22 and 19 um, and from 18.6 and 21.7 fF to 16.0 and 12.9 fF | 1.99 | 5.51 |
 | 2 | The clock inverters are sized for the drawn wire, 0.80/0.60 um for CLK_B and 1.00/0.50 um for CLK_D in place of 0.50/0.30 um | 1.47 | 4.99 |
 | 3 | The slave transfer gate goes to 0.50 um on both sides and the master's forward inverter to 0.60/0.50 um, for the 7 fF of drawn wire on SLAVE | 1.27 | 4.77 |
-| 4, withdrawn | The slave transfer gate and the master's forward inverter go to 1.00 um on both sides, and the output NMOS from 0.60 to 1.00 um | 1.14 | 4.66 |
+| 4 | The slave transfer gate and the master's forward inverter go to 1.00 um on both sides, and the output NMOS from 0.60 to 1.00 um | 1.14 | 4.66 |
 
 Calibration kept code 5 and all four reads were correct in every run. The active current at tt and Va 1.2 V fell to 102.7 uA on the active bench, because the shorter clock tracks save more charge than the wider devices add. The stand-in for the other fifteen columns' flop clocks on SAE_D in the reduced decks was widened to match.
 
 After the third change the clean-clone CI at commit 1c979de measured 5.075 ns at ss_cold on the whole macro, and the worst read was a falling DOUT (4.978 ns for a rising one). The reduced deck times only reads of 1, so it had hidden this. A short deck reading 1 and then 0 at ss_cold showed SAE to DOUT at 1.27 ns rising and 1.40 ns falling, with 0.47 ns from CLK_B to SLAVE rising, because the 0.50 um transfer gate passed the 1 onto SLAVE against the keeper, and 0.48 ns from SLAVE to DOUT through the 0.60 um output NMOS. The fourth change brought these to 1.14 and 1.07 ns on the drawn column, and the reduced deck's reads to 4.66 ns rising and 4.55 ns falling. A wider SAE_D driver in control (12 um in place of 8 um) was tried with it on the reduced deck and dropped, because its gate slowed SAE to SAE_D by 10 ps.
 
-With the fourth change, the reduced deck's read path stopped with a timestep too small during the 5 ns power-up ramp at ss_cold, 3.09 ns into the run, and ran to its end with the step capped at 0.5 ns as in the macro bench. The clean-clone CI at commit a289171, with that cap in the model bench only, measured 4.853 ns at ss_cold on the whole macro, so `access_fast` was met there. The same run stopped with a timestep too small in reset_write and second_reset at ss_cold (3.09 ns, in the power-up ramp) and in the model bench's read path at tt (372 ns, with the cap), so those rows gave no value and the run failed. There was no time to find the cause before the release, so the fourth change was withdrawn and the third stands. The power-up ramp of the reduced decks, 5 ns for every supply, is the first suspect, since the power_up bench needed a slower ramp for the same error.
+With the fourth change, the reduced deck's read path stopped with a timestep too small during the 5 ns power-up ramp at ss_cold, 3.09 ns into the run, and ran to its end with the step capped at 0.5 ns as in the macro bench. The clean-clone CI at commit a289171, with that cap in the model bench only, measured 4.853 ns at ss_cold on the whole macro, so `access_fast` was met there. The same run stopped with a timestep too small in reset_write and second_reset at ss_cold (3.09 ns, in the power-up ramp) and in the model bench's read path at tt (372 ns, with the cap), so those rows gave no value and the run failed, and the fourth change was withdrawn for a time.
+
+On 2026-12-25 the fourth change was put back with two bench settings, each run with `signoff sim signoff/sinew_boost.toml BENCH --corner CORNER`. With the step capped at 0.5 ns, reset_write and second_reset ran to their ends at ss_cold and ff_hot with every row met. The model bench's read path at tt still stopped at 372.6 ns with a step of 6.25e-22 s and no node named, during calibration with nothing switching. Run alone at tt, the same deck ran to its end with caps of 0.25, 0.4 and 1 ns, with reltol 1e-4, and with `rshunt=1e12`, which points to the numerics of that one step setting rather than to the circuit. The bench now sets `rshunt=1e12` (0.9 pA a node at Va 0.9 V) with the 0.5 ns cap, and the whole model bench then ran to its end at ss_cold, at Va 0.9, 1.14 and 1.26 V (at Va 0.9 V: agreement 0.46%, replica time 8.32% short, first pass 4, model access 4.636 ns). The other corners were left to the clean-clone CI.
 
 ## Calibration near the top code at ss_cold
 
