@@ -199,8 +199,8 @@ These came up while the data column was drawn and the mode changes and crossings
    * - U8
      - On the extracted column, access at ss_cold rose from 3.63 to 6.04 ns, past the 5 ns stretch, and the active current at tt and Va 1.2 V from 49.2 to 108.6 uA, over its 60 uA budget and within 10% of the limit. The drawn periphery puts about 20 fF on each clock line of the capture flop and 34 to 38 fF on each write bitline.
      - Serious
-     - The capture flop's clock inverters are placed among the transfer gates they drive and sized for the drawn wire, and its slave transfer gate is widened. SAE to DOUT at ss_cold fell from 2.35 to 1.27 ns on the model bench's reduced deck, in three recorded steps (``doc/failures.md``).
-     - Rows ``access``, ``access_fast`` and ``current``: 6.043 ns and 108.6 uA in the clean-clone CI of 2026-12-24 at commit 5fc4bdf, 5.075 ns and 102.7 uA in the clean-clone CI of 2026-12-25 at commit 1c979de. ``access_fast`` stands in ``signoff/pending``.
+     - The capture flop's clock inverters are placed among the transfer gates they drive and sized for the drawn wire, and its slave transfer gate, master forward inverter and output NMOS are widened. SAE to DOUT at ss_cold fell from 2.35 to 1.14 ns on the model bench's reduced deck, in four recorded steps (``doc/failures.md``).
+     - Rows ``access``, ``access_fast`` and ``current``: 6.043 ns and 108.6 uA in the clean-clone CI of 2026-12-24 at commit 5fc4bdf, 5.075 ns and 102.7 uA in the clean-clone CI of 2026-12-25 at commit 1c979de, 4.853 ns and 105.3 uA in the clean-clone CI of 2026-12-25 at commit 90082bc, where ``access_fast`` is met.
    * - U9
      - On the extracted column, the heavier replica lines move the first passing code up. In the 30 mismatch samples at ss_cold of the same CI run, 18 kept code 6 and one kept code 7 (first pass at 6), so one more step of spread would raise CAL_FAIL.
      - Serious

@@ -70,7 +70,7 @@ After the third change the clean-clone CI at commit 1c979de measured 5.075 ns at
 
 With the fourth change, the reduced deck's read path stopped with a timestep too small during the 5 ns power-up ramp at ss_cold, 3.09 ns into the run, and ran to its end with the step capped at 0.5 ns as in the macro bench. The clean-clone CI at commit a289171, with that cap in the model bench only, measured 4.853 ns at ss_cold on the whole macro, so `access_fast` was met there. The same run stopped with a timestep too small in reset_write and second_reset at ss_cold (3.09 ns, in the power-up ramp) and in the model bench's read path at tt (372 ns, with the cap), so those rows gave no value and the run failed, and the fourth change was withdrawn for a time.
 
-On 2026-12-25 the fourth change was put back with two bench settings, each run with `signoff sim signoff/sinew_boost.toml BENCH --corner CORNER`. With the step capped at 0.5 ns, reset_write and second_reset ran to their ends at ss_cold and ff_hot with every row met. The model bench's read path at tt still stopped at 372.6 ns with a step of 6.25e-22 s and no node named, during calibration with nothing switching. Run alone at tt, the same deck ran to its end with caps of 0.25, 0.4 and 1 ns, with reltol 1e-4, and with `rshunt=1e12`, which points to the numerics of that one step setting rather than to the circuit. The bench now sets `rshunt=1e12` (0.9 pA a node at Va 0.9 V) with the 0.5 ns cap, and the whole model bench then ran to its end at ss_cold, at Va 0.9, 1.14 and 1.26 V (at Va 0.9 V: agreement 0.46%, replica time 8.32% short, first pass 4, model access 4.636 ns). The other corners were left to the clean-clone CI.
+On 2026-12-25 the fourth change was put back with two bench settings, each run with `signoff sim signoff/sinew_boost.toml BENCH --corner CORNER`. With the step capped at 0.5 ns, reset_write and second_reset ran to their ends at ss_cold and ff_hot with every row met. The model bench's read path at tt still stopped at 372.6 ns with a step of 6.25e-22 s and no node named, during calibration with nothing switching. Run alone at tt, the same deck ran to its end with caps of 0.25, 0.4 and 1 ns, with reltol 1e-4, and with `rshunt=1e12`, which points to the numerics of that one step setting rather than to the circuit. The bench now sets `rshunt=1e12` (0.9 pA a node at Va 0.9 V) with the 0.5 ns cap, and the whole model bench then ran to its end at ss_cold, at Va 0.9, 1.14 and 1.26 V (at Va 0.9 V: agreement 0.46%, replica time 8.32% short, first pass 4, model access 4.636 ns). The other corners were left to the clean-clone CI. The clean-clone CI at commit 90082bc then ran every row: `access_fast` was met at 4.853 ns at ss_cold, now on a rising DOUT (4.755 ns falling, from that run's macro waveforms), the active current at tt and Va 1.2 V was 105.3 uA, the column's sign-off passed with the column 1.85 um taller (4.40 x 120.79 um), and reset_write, second_reset and the model bench gave values at every corner. The row left `signoff/pending`.
 
 ## Calibration near the top code at ss_cold
 
@@ -88,7 +88,7 @@ The model bench compares the model's replica time (bitline trip plus capture set
 | 4 | The block decks drive RRWL through the row decoder's own last stage with the delay line's input on it, as the top level does, in place of a kit buffer; the setup is timed on the reference cell's own discharge from 50 mV above the trip point | 5.5 to 15.4% short (15.4% at ss_cold) | 0 at tt, ff_hot, sf_cold and ss_cold at 1.14 V; -1 at ss_cold, fs_hot and ff_hot at 1.26 V |
 | 5 | The discharge starts at the bitline's peak, which the kick deck times after the wordline's mid-point (-4 ps at ff_hot at 1.26 V to 176 ps at ss_cold on RRWL) | 4.6 to 8.3% short (8.3% at ss_cold) | 0 at tt, ss_cold, ff_hot and fs_hot; +1 at sf_cold and ss_cold at 1.14 V; -1 at ff_hot at 1.26 V |
 
-The access agreement, the locked row, was met in every attempt (10.7% at worst in the first, 6.5% in the third, 6.0% in the fifth, and 5.6% at sf_cold in the clean-clone CI of 2026-12-25 at commit 1c979de). The fourth attempt showed that the kit buffer of the earlier block decks had hidden the wordline's own edge: on the decoder's slower edge the read stack only wins over the coupling 0.09 ns (tt) to 0.18 ns (ss_cold) after RRWL's mid-point, as the fifth attempt's kick deck measures, and the fifth starts the equation there. The capture setup is now timed on the reference cell's own discharge below the trip point, so the replica row checks the bitline equation from the wordline to the trip point and not the capture.
+The access agreement, the locked row, was met in every attempt (10.7% at worst in the first, 6.5% in the third, 6.0% in the fifth, 5.6% at sf_cold in the clean-clone CI of 2026-12-25 at commit 1c979de, and 5.9% at sf_cold in the one at commit 90082bc). The fourth attempt showed that the kit buffer of the earlier block decks had hidden the wordline's own edge: on the decoder's slower edge the read stack only wins over the coupling 0.09 ns (tt) to 0.18 ns (ss_cold) after RRWL's mid-point, as the fifth attempt's kick deck measures, and the fifth starts the equation there. The capture setup is now timed on the reference cell's own discharge below the trip point, so the replica row checks the bitline equation from the wordline to the trip point and not the capture.
 
 The fifth attempt meets `model_replica` at all seven points, 4.6 to 8.3% short. The code rows stay out of reach, for a reason in the transistor decks themselves. Against the code delays of the delay-line deck, the transistors' bisected replica time gives a first pass one code above the one cal_ctrl finds on the reduced read-path deck at five of the seven points (tt, ss_cold, ff_hot, sf_cold and ss_cold at 1.14 V), and the same one at fs_hot and ff_hot at 1.26 V. No model can land on both. The fifth model lands on cal_ctrl's code at tt, ss_cold, ff_hot and fs_hot, on the bisection's at sf_cold and ss_cold at 1.14 V (+1 against cal_ctrl), and on neither at ff_hot at 1.26 V, where its replica time of 0.657 ns falls 8 ps under code 4's delay of 0.665 ns while the transistors' is 0.698 ns (-1). One delay step is 0.086 to 0.25 ns. The next thing to try is in the transistors: the bisection deck drives SAE from a kit buffer with 10 fF, while the read path drives it from the delay line into control and the replica flop, and the two have not been run side by side.
 

@@ -12,9 +12,9 @@ The origin is the lower left corner of the column.
 
 | Region | Height (um) | Contents |
 |---|---|---|
-| Array | 71.07 to 118.75 | 16 cells at a pitch of 2.98 um, rows 2k and 2k+1 mirrored about the VAA rail between them |
-| Read periphery | 60.6 to 71.1 | sense pmos and nmos stack, precharge |
-| Flop | 18.1 to 60.6 | master inverters, transfer gates and clock inverters, slave, output inverter, DIN inverter |
+| Array | 72.92 to 120.60 | 16 cells at a pitch of 2.98 um, rows 2k and 2k+1 mirrored about the VAA rail between them |
+| Read periphery | 62.4 to 72.9 | sense pmos and nmos stack, precharge |
+| Flop | 18.1 to 62.4 | master inverters, transfer gates and clock inverters, slave, output inverter, DIN inverter |
 | Write driver | 0 to 18.1 | pull-ups on VAA and the two pull-down stacks |
 
 A cell stacks, from its VSS rail upward, the RWL and WWL lanes, the n strips, the cross-coupling gap and the long pull-ups in the well. The n strip of the core holds both access devices and both pull-downs. The read port is a second n strip beside it at the left, whose read driver gate takes Q from the cross-coupling gap. The rows of a pair share their VAA rail, their well and the well tie, and each pair shares its VSS rail and substrate tie with the next pair. Diffusion contacts are not shared between rows.
@@ -66,28 +66,28 @@ The specification asks for an own script measuring LU.b and the wide-metal spaci
 
 ## Results
 
-These figures come from runs on 2026-12-24. DRC, LVS, the area and the fault come from `signoff run signoff/data_column.toml`, which ended SIGNOFF PASS. The capacitances come from build/extracted/data_column.spice after `signoff extract signoff/data_column.toml data_column`, each the sum of every extracted capacitor on the net.
+These figures come from the clean-clone `.ci/run` of 2026-12-25 at commit 90082bc. DRC, LVS, the area and the fault come from its `signoff run signoff/data_column.toml`, which ended SIGNOFF PASS. The capacitances come from the extracted netlist of that run (build/signoff/data_column/netlists/data_column.spice), each the sum of every extracted capacitor on the net.
 
 | Item | Result |
 |---|---|
 | DRC, kit deck with the extra rules, density and antennas not run | 0 errors |
 | LVS | match |
-| Size | 4.40 x 118.94 um |
-| Area | 523.3 um2 |
+| Size | 4.40 x 120.79 um |
+| Area | 531.45 um2 |
 | Planted fault layout_bitlines | caught by lvs |
 
 | Net | Extracted capacitance (fF) |
 |---|---|
 | RBL | 10.09 |
-| WBL | 37.82 |
-| WBLB | 29.88 |
+| WBL | 38.32 |
+| WBLB | 30.52 |
 | Each WWLn across the column | 1.90 (WWL0 1.91) |
 | Each RWLn across the column | 1.81 (RWL0 1.73, RWL15 1.71) |
-| SENSE | 4.78 |
-| DOUT | 2.07 |
-| CLK_B, CLK_D of the flop | 15.99, 12.85 |
+| SENSE | 4.82 |
+| DOUT | 2.11 |
+| CLK_B, CLK_D of the flop | 16.41, 13.36 |
 
-The column_read bench (benches/column_read.sp) raises RWL5 through a kit buffer on the extracted column, with row 5 holding 1, and the fifteen read gates and the wire (27 fF, below) of the other columns on RWL5. DOUT is loaded by a kit buffer and 5 fF. The bench prints rwl_to_sense_ns, from RWL5 at 50% to SENSE at 50%, and the project row column_read holds it to at most 1.2 ns at ss_cold. The first table came from `signoff sim signoff/data_column.toml column_read --corner CORNER` on the extracted column without mismatch, with 10 fF of wire on RWL5. With the 27 fF that the extraction gives, `signoff run signoff/data_column.toml` of 2026-12-24 measured 1.162 ns at ss_cold.
+The column_read bench (benches/column_read.sp) raises RWL5 through a kit buffer on the extracted column, with row 5 holding 1, and the fifteen read gates and the wire (27 fF, below) of the other columns on RWL5. DOUT is loaded by a kit buffer and 5 fF. The bench prints rwl_to_sense_ns, from RWL5 at 50% to SENSE at 50%, and the project row column_read holds it to at most 1.2 ns at ss_cold. The first table came from `signoff sim signoff/data_column.toml column_read --corner CORNER` on the extracted column without mismatch, with 10 fF of wire on RWL5. With the 27 fF that the extraction gives, `signoff run signoff/data_column.toml` of 2026-12-24 measured 1.162 ns at ss_cold, and the clean-clone CI at commit 90082bc 1.1685 ns.
 
 | Corner | rwl_to_sense_ns, 10 fF on RWL5 |
 |---|---|
