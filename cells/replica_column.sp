@@ -48,12 +48,14 @@ XMAQ WBL WWL Q VSS sg13_lv_nmos w=0.20u l=0.13u
 XMAQB WBLB WWL QB VSS sg13_lv_nmos w=0.20u l=0.13u
 
 * read driver drawn longer than in bitcell8t, so RRBL lags every data RBL
-* At l=1.6u the replica sense output rises about 2x later than a data column's
-* at tt and ss_cold (1.06 and 1.60 ns from RRWL). That keeps it behind the
-* delay line's code 0 (1.30 ns at ss_cold), so the calibration acts there.
-* The length is larger than a square law suggests because the threshold of
-* this kit's NMOS drops with length.
-XMRD RNODE Q VSS VSS sg13_lv_nmos w=0.30u l=1.60u
+* l=1.6u keeps the replica's sense output behind the delay line's code 0
+* (1.30 ns at ss_cold), so the calibration acts there. The length is larger
+* than a square law suggests because the threshold of this kit's NMOS drops
+* with length. w=0.40u rather than 0.30u brings the first pass down by one to
+* two codes: at 0.30u the read_path mismatch samples at ss_cold first passed at
+* code 4 to 6, one step below CAL_FAIL; at 0.40u they pass at 2 to 4 (3 at
+* the nominal corner), and the read slack stays above 0.5 ns at Va 0.9 V.
+XMRD RNODE Q VSS VSS sg13_lv_nmos w=0.40u l=1.60u
 XMRW RBL RWL RNODE VSS sg13_lv_nmos w=0.30u l=0.13u
 
 .ends replica_column_reference
