@@ -200,12 +200,12 @@ These came up while the data column was drawn and the mode changes and crossings
      - On the extracted column, access at ss_cold rose from 3.63 to 6.04 ns, past the 5 ns stretch, and the active current at tt and Va 1.2 V from 49.2 to 108.6 uA, over its 60 uA budget and within 10% of the limit. The drawn periphery puts about 20 fF on each clock line of the capture flop and 34 to 38 fF on each write bitline.
      - Serious
      - The capture flop's clock inverters are placed among the transfer gates they drive and sized for the drawn wire, and its slave transfer gate, master forward inverter and output NMOS are widened. SAE to DOUT at ss_cold fell from 2.35 to 1.14 ns on the model bench's reduced deck, in four recorded steps (``doc/failures.md``).
-     - Rows ``access``, ``access_fast`` and ``current``: 6.043 ns and 108.6 uA in the clean-clone CI of 2026-12-24 at commit 5fc4bdf, 5.075 ns and 102.7 uA in the clean-clone CI of 2026-12-25 at commit 1c979de, 4.853 ns and 105.3 uA in the clean-clone CI of 2026-12-25 at commit 90082bc, where ``access_fast`` is met.
+     - Rows ``access``, ``access_fast`` and ``current``: 6.043 ns and 108.6 uA in the clean-clone CI of 2026-12-24 at commit 5fc4bdf, 5.075 ns and 102.7 uA in the clean-clone CI of 2026-12-25 at commit 1c979de, 4.853 ns and 105.3 uA in the clean-clone CI of 2026-12-25 at commit 90082bc, where ``access_fast`` is met. After the replica change of U9, 4.607 ns and 105.3 uA in the clean-clone CI of 2026-12-25 at commit 4ca10e7.
    * - U9
      - On the extracted column, the heavier replica lines move the first passing code up. In the 30 mismatch samples at ss_cold of the same CI run, 18 kept code 6 and one kept code 7 (first pass at 6), so one more step of spread would raise CAL_FAIL.
      - Serious
-     - None yet. A shorter t0 or a smaller step at ss_cold, or a lighter replica drawn with the column, would restore headroom.
-     - Row ``read_slack_mismatch`` (bench ``read_path``), whose samples print the kept code.
+     - The replica was slower than it needs to be (discharge ratio 2.53 to 3.93 against 1.35). The reference cell's read driver went from 0.30 to 0.40 um wide at l = 1.6 um, so the first pass over 30 mismatch samples at ss_cold fell from codes 4 to 6 to codes 2 to 4, in ``read_path`` runs of 2026-12-25 (``doc/failures.md``). The read slack was traded for it and stays above 0.5 ns at Va 0.9 V.
+     - Row ``read_slack_mismatch`` (bench ``read_path``), whose samples print the kept code; rows ``model_first_pass`` and ``model_ratio``. In the clean-clone CI of 2026-12-25 at commit 4ca10e7: first pass 2 to 4 over the 30 mismatch samples at ss_cold and at sf_cold, read slack over them 0.512 ns (sf_cold), first pass 3 at ss_cold in the macro and the model, ratio 2.06 (ss_cold). The model's replica time came 9.98% short there, against its 10%.
 
 Cases found while building the model
 ------------------------------------

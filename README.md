@@ -42,28 +42,28 @@ Every block is a SPICE subcircuit on sg13_lv MOS in `cells/`, the calibration lo
 
 ## Results
 
-The locked rows of the specification, with their worst figures over the corners and mismatch samples, from `build/signoff/sinew_boost/spec/table.md` of the clean-clone `.ci/run` of 2026-12-25 at commit 90082bc. There `signoff run` ended SIGNOFF OPEN on `signoff/sinew_boost.toml`, with only the pending model code rows failing, and SIGNOFF PASS on `signoff/data_column.toml`. "Extracted column" means that the bench simulates the drawn data column from its extraction (capacitance only) with every other block on its schematic. The project rows, the access before calibration and the plots are in the datasheet (`doc/datasheet.md`), built from the same run.
+The locked rows of the specification, with their worst figures over the corners and mismatch samples, from `build/signoff/sinew_boost/spec/table.md` of the clean-clone `.ci/run` of 2026-12-25 at commit 4ca10e7. There `signoff run` ended SIGNOFF OPEN on `signoff/sinew_boost.toml`, with only the pending model code row failing (at sf_cold), and SIGNOFF PASS on `signoff/data_column.toml`. "Extracted column" means that the bench simulates the drawn data column from its extraction (capacitance only) with every other block on its schematic. The project rows, the access before calibration and the plots are in the datasheet (`doc/datasheet.md`), built from the same run.
 
 | Row | Limit | Worst | Unit | Where | Range | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | `function_tt`: Checkerboard and inverse written and read back, whole macro, typical corner | at least 32 | 32 |  | tt | 32 to 32 | extracted column | met |
 | `function`: Checkerboard and inverse written and read back, whole macro, every corner | at least 32 | 32 |  | tt | 32 to 32 | extracted column | met |
-| `access`: Read access, clock edge to valid data after calibration, Va 0.9 V, extracted data column | at most 8 | 4.853 | ns | ss_cold | 2.427 to 4.853 | extracted column | met |
-| `ready`: Reset release to ready, supplies settled, 50 MHz clock | at most 64 | 11 | cycles | fs_hot | 9 to 11 | extracted column | met |
+| `access`: Read access, clock edge to valid data after calibration, Va 0.9 V, extracted data column | at most 8 | 4.607 | ns | ss_cold | 2.277 to 4.607 | extracted column | met |
+| `ready`: Reset release to ready, supplies settled, 50 MHz clock | at most 64 | 9 | cycles | tt | 8 to 9 | extracted column | met |
 | `wwl_margin`: Write-wordline margin, Vmax less the lowest wordline voltage that still writes, Va 0.9 V, Vmax 1.14 V, -20 C | at least 150 | 397.03 | mV | sf_cold temp=-20 va=0.9 vdd=1.14 sample 22 | 397.03 to 570.94 | schematic | met |
 | `hold_snm`: Hold static noise margin, Va 0.9 V, worst corner and mismatch sample | at least 120 | 307.88 | mV | ff_hot va=0.9 sample 13 | 307.88 to 413.12 | schematic | met |
 | `standby`: Array standby current per bit over 256 bits, wordlines low, bitlines precharged, Va 0.9 V, fast, 85 C | at most 2 | 1.16 | nA | ff_hot temp=85 va=0.9 | 1.16 to 1.16 | extracted column | met |
 | `current`: Current from both rails, alternating write and read at 50 MHz, typical, Va 1.2 V | at most 120 | 105.3 | uA | tt va=1.2 | 105.3 to 105.3 | extracted column | met |
-| `agreement`: Model access time against the transistors with the extracted data column | at most 15 | 5.8941 | % | sf_cold | 0.10708 to 5.8941 | model against extracted column | met |
+| `agreement`: Model access time against the transistors with the extracted data column | at most 15 | 7.3474 | % | sf_cold | 0.0060592 to 7.3474 | model against extracted column | met |
 | `low_va`: Write and read both pass at Va 0.8 V, typical corner | at least 8 | 8 |  | tt va=0.8 | 8 to 8 | extracted column | met (stretch) |
-| `access_fast`: Read access at most 5 ns, Va 0.9 V, worst corner | at most 5 | 4.853 | ns | ss_cold | 2.427 to 4.853 | extracted column | met (stretch) |
+| `access_fast`: Read access at most 5 ns, Va 0.9 V, worst corner | at most 5 | 4.607 | ns | ss_cold | 2.277 to 4.607 | extracted column | met (stretch) |
 | `logic_bench`: Self-checking bench of the calibration logic around the real-number model | at most 0 | 0 |  | no corner | 0 to 0 | RTL in Icarus | met |
 | `logic_reset`: Reset test in Icarus, outputs that are unknown after reset | at most 0 | 0 |  | no corner | 0 to 0 | RTL in Icarus | met |
 | `flow_setup`: Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 3.7757 | ns | slow and fast Liberty | 3.7757 to 3.7757 | routed logic | met |
 | `flow_hold`: Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.0951 | ns | slow and fast Liberty | 0.0951 to 0.0951 | routed logic | met |
 | `flow_violations`: Router and antenna violations of the routed logic | at most 0 | 0 |  | slow and fast Liberty | 0 to 0 | routed logic | met |
 
-The stretch row `access_fast` is met at ss_cold, 4.853 ns against 5 ns, on a rising DOUT (4.755 ns for a falling one, from the same run's waveforms). On the schematic the access was 3.63 ns. The drawn periphery first put about 20 fF on each clock line of the capture flop and gave 6.04 ns. Regrouping the flop and sizing its clock inverters for the drawn wire brought it to 5.075 ns, and widening the master's forward inverter, the slave transfer gate and the output NMOS to 1.00 um to 4.853 ns; the active current went from 108.6 to 102.7 and then 105.3 uA (`doc/failures.md`).
+The stretch row `access_fast` is met at ss_cold, 4.607 ns against 5 ns, on a rising DOUT (4.503 ns for a falling one, from the same run's waveforms). On the schematic the access was 3.63 ns. The drawn periphery first put about 20 fF on each clock line of the capture flop and gave 6.04 ns. Regrouping the flop and sizing its clock inverters for the drawn wire brought it to 5.075 ns, and widening the master's forward inverter, the slave transfer gate and the output NMOS to 1.00 um to 4.853 ns; the active current went from 108.6 to 102.7 and then 105.3 uA (`doc/failures.md`). A wider read driver in the replica's reference cell then moved the calibration down one code at most corners, for headroom below CAL_FAIL, and with it the access to 4.607 ns.
 
 ## Ports
 

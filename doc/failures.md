@@ -74,7 +74,19 @@ On 2026-12-25 the fourth change was put back with two bench settings, each run w
 
 ## Calibration near the top code at ss_cold
 
-With the replica lines loaded like the drawn column's (RRBL 10.6 fF, RRWL 28.8 fF), the read_path mismatch samples at ss_cold of the clean-clone CI of 2026-12-24 kept code 6 in 18 of 30 samples and code 7 in one (first pass at 6). The nominal macro keeps code 5 there. One more step of spread would leave no guard step and raise CAL_FAIL. It is not mended yet.
+With the replica lines loaded like the drawn column's (RRBL 10.6 fF, RRWL 28.8 fF), the read_path mismatch samples at ss_cold of the clean-clone CI of 2026-12-24 kept code 6 in 18 of 30 samples and code 7 in one (first pass at 6). The nominal macro keeps code 5 there. One more step of spread would leave no guard step and raise CAL_FAIL.
+
+The replica was the slower of the two paths by far more than it needs to be: its discharge ratio over a data bitline was 2.53 to 3.93 in the model bench, against the 1.35 that covers six sigma of the read path, and the read slack at ss_cold was 1.26 to 1.98 ns. The fix widened the reference cell's read driver at the same length, which moves every corner's first pass down without touching the delay line or the data column. `signoff sim signoff/sinew_boost.toml read_path` runs of 2026-12-25, 30 fixed-seed samples a corner:
+
+| Read driver (l = 1.6 um) | First pass at ss_cold over the samples (count) | Nominal first pass, ss_cold | Least read slack, Va 0.9 V | Least read slack, sf_cold, Va 1.26 V |
+|---|---|---|---|---|
+| w = 0.30 um, at commit c844609 | 4 (14), 5 (15), 6 (1) | 4 | 1.26 ns at ss_cold (ss_cold alone run) | 0.504 ns, nominal, from the clean-clone CI at commit 90082bc |
+| w = 0.40 um | 2 (7), 3 (17), 4 (6) | 3 | 0.512 ns at sf_cold | 0.289 ns over 22 samples, 0.425 ns nominal |
+| w = 0.50 um | 1 (3), 2 (22), 3 (5) | 2 | 0.373 ns at sf_cold | 0.214 ns over 12 samples, 0.304 ns nominal |
+
+At 0.40 um the highest first pass over 150 samples at the five corners is 4, so three codes are left before CAL_FAIL, and the nominal first pass is 3 at ss_cold and 4 at ff_hot with Va 1.26 V, where the delay step is smallest. 0.50 um would leave more codes at the top but takes the read slack at sf_cold down to 0.37 ns, and the first pass to 1 in some samples, so 0.40 um was taken. The planted short-driver fault now shortens a 0.40 um driver. The runs at 0.40 and 0.50 um were stopped before all their Va 1.26 V samples had run.
+
+The clean-clone CI of 2026-12-25 at commit 4ca10e7, with the 0.40 um driver, gave first passes of 2 to 4 over the mismatch samples at ss_cold and sf_cold, a least read slack of 0.512 ns over them, 0.425 ns at Va 1.26 V, and access 4.607 ns at ss_cold, against 4.853 ns. The model's replica time there came 9.98% short of the transistors', against 8.32% before, within the 10% of its row by 0.02%.
 
 ## Model replica time short of the transistors'
 
@@ -88,9 +100,11 @@ The model bench compares the model's replica time (bitline trip plus capture set
 | 4 | The block decks drive RRWL through the row decoder's own last stage with the delay line's input on it, as the top level does, in place of a kit buffer; the setup is timed on the reference cell's own discharge from 50 mV above the trip point | 5.5 to 15.4% short (15.4% at ss_cold) | 0 at tt, ff_hot, sf_cold and ss_cold at 1.14 V; -1 at ss_cold, fs_hot and ff_hot at 1.26 V |
 | 5 | The discharge starts at the bitline's peak, which the kick deck times after the wordline's mid-point (-4 ps at ff_hot at 1.26 V to 176 ps at ss_cold on RRWL) | 4.6 to 8.3% short (8.3% at ss_cold) | 0 at tt, ss_cold, ff_hot and fs_hot; +1 at sf_cold and ss_cold at 1.14 V; -1 at ff_hot at 1.26 V |
 
-The access agreement, the locked row, was met in every attempt (10.7% at worst in the first, 6.5% in the third, 6.0% in the fifth, 5.6% at sf_cold in the clean-clone CI of 2026-12-25 at commit 1c979de, and 5.9% at sf_cold in the one at commit 90082bc). The fourth attempt showed that the kit buffer of the earlier block decks had hidden the wordline's own edge: on the decoder's slower edge the read stack only wins over the coupling 0.09 ns (tt) to 0.18 ns (ss_cold) after RRWL's mid-point, as the fifth attempt's kick deck measures, and the fifth starts the equation there. The capture setup is now timed on the reference cell's own discharge below the trip point, so the replica row checks the bitline equation from the wordline to the trip point and not the capture.
+The access agreement, the locked row, was met in every attempt (10.7% at worst in the first, 6.5% in the third, 6.0% in the fifth, 5.6% at sf_cold in the clean-clone CI of 2026-12-25 at commit 1c979de, 5.9% at sf_cold in the one at commit 90082bc, and 7.3% at sf_cold in the one at commit 4ca10e7). The fourth attempt showed that the kit buffer of the earlier block decks had hidden the wordline's own edge: on the decoder's slower edge the read stack only wins over the coupling 0.09 ns (tt) to 0.18 ns (ss_cold) after RRWL's mid-point, as the fifth attempt's kick deck measures, and the fifth starts the equation there. The capture setup is now timed on the reference cell's own discharge below the trip point, so the replica row checks the bitline equation from the wordline to the trip point and not the capture.
 
 The fifth attempt meets `model_replica` at all seven points, 4.6 to 8.3% short. The code rows stay out of reach, for a reason in the transistor decks themselves. Against the code delays of the delay-line deck, the transistors' bisected replica time gives a first pass one code above the one cal_ctrl finds on the reduced read-path deck at five of the seven points (tt, ss_cold, ff_hot, sf_cold and ss_cold at 1.14 V), and the same one at fs_hot and ff_hot at 1.26 V. No model can land on both. The fifth model lands on cal_ctrl's code at tt, ss_cold, ff_hot and fs_hot, on the bisection's at sf_cold and ss_cold at 1.14 V (+1 against cal_ctrl), and on neither at ff_hot at 1.26 V, where its replica time of 0.657 ns falls 8 ps under code 4's delay of 0.665 ns while the transistors' is 0.698 ns (-1). One delay step is 0.086 to 0.25 ns. The next thing to try is in the transistors: the bisection deck drives SAE from a kit buffer with 10 fF, while the read path drives it from the delay line into control and the replica flop, and the two have not been run side by side.
+
+With the replica's wider read driver (clean-clone CI of 2026-12-25 at commit 4ca10e7), the same comparison gives a first pass one code above cal_ctrl's at sf_cold, fs_hot and ss_cold at 1.14 V, and the same one at tt, ss_cold, ff_hot and ff_hot at 1.26 V. The fifth model lands on cal_ctrl's code at six of the seven points and misses at sf_cold alone (+1, on the bisection's code), and its replica time is 6.0 to 9.98% short (9.98% at ss_cold).
 
 ## Data capture flop samples late on the drawn column
 
