@@ -47,4 +47,4 @@ With the data column drawn, every whole-macro run simulates sixteen extracted co
 
 The second clean-clone run, at commit e54f6ae, gave the same worst figures in 55.6 minutes and 425 CPU-minutes (424 of them counted by `times` in `.ci/run`), with macro runs of 48.5 to 54.4 minutes. The whole CI is therefore over both its 200 CPU-minutes and its 35 minutes, and `ci_cpu` in `signoff/pending` says so. The path is now set by one macro run on the extracted column. The next steps are a periphery drawn with fewer long tracks, which would also drop most of the coupling capacitors, and the real-number model for the long records.
 
-The model bench, the logic and reset tests and the flow joined CI at commit 3773ecf. The model bench runs at seven points, and its reduced read path took 1.9 to 3.7 minutes of CPU at each. In that run the macro runs took 41.9 (ff_hot) to 46.9 minutes (ss_cold) of analysis time. With the capture flop regrouped (commit 1c979de), the clock tracks and their coupling shrank, and the macro runs took 33.2 to 36.9 minutes, so the whole CI fell to 44.8 minutes and 309 CPU-minutes. The run at commit a289171 failed (`doc/failures.md`) and its design was withdrawn for a time. The run at commit 1c7cdc2 had three other ngspice runs beside it, at nice 10 for its first 20 minutes and at nice 0 for its last 5, and the run at commit 90082bc had the four-point `make model-sweep` beside it, at nice 5 for its first 20 minutes, so their wall times are somewhat high. At commit 90082bc the macro runs took 32.4 (ff_hot) to 36.1 minutes (ss_cold) of analysis time and the model bench's read path 2.4 to 2.7 minutes a point. The run at commit c844609 had up to seven other single-thread read_path runs beside it at nice 10 from its 12th minute, and its macro runs took 30.6 (ff_hot) to 35.3 minutes (ss_cold). The run at commit 4ca10e7 had the four-point `make model-sweep` beside it at nice 5 for its first 20 minutes; its macro runs took 28.8 (ff_hot) to 33.0 minutes (ss_cold) and the model bench's read path 1.8 to 2.4 minutes a point. With the calibration one code lower at most corners, each read ends a step earlier, which may account for part of the shorter macro runs; that was not separated from the load of the machine. The CPU-minutes are the user and system time that `times` prints in `.ci/run`.
+The model bench, the logic and reset tests and the flow joined CI at commit 3773ecf. The model bench runs at seven points, and its reduced read path took 1.9 to 3.7 minutes of CPU at each. In that run the macro runs took 41.9 (ff_hot) to 46.9 minutes (ss_cold) of analysis time. With the capture flop regrouped (commit 1c979de), the clock tracks and their coupling shrank, and the macro runs took 33.2 to 36.9 minutes, so the whole CI fell to 44.8 minutes and 309 CPU-minutes. The run at commit a289171 failed (`doc/failures.md`) and its design was withdrawn for a time. The run at commit 1c7cdc2 had three other ngspice runs beside it, at nice 10 for its first 20 minutes and at nice 0 for its last 5, and the run at commit 90082bc had the four-point `make model-sweep` beside it, at nice 5 for its first 20 minutes, so their wall times are somewhat high. At commit 90082bc the macro runs took 32.4 (ff_hot) to 36.1 minutes (ss_cold) of analysis time and the model bench's read path 2.4 to 2.7 minutes a point. The run at commit c844609 had other single-thread read_path runs beside it, one at nice 19 from its 2nd minute and then up to seven at nice 10 from its 12th minute, and its macro runs took 30.6 (ff_hot) to 35.3 minutes (ss_cold). The run at commit 4ca10e7 had the four-point `make model-sweep` beside it at nice 5 for its first 20 minutes; its macro runs took 28.8 (ff_hot) to 33.0 minutes (ss_cold) and the model bench's read path 1.8 to 2.4 minutes a point. With the calibration one code lower at most corners, each read ends a step earlier, which may account for part of the shorter macro runs; that was not separated from the load of the machine. The CPU-minutes are the user and system time that `times` prints in `.ci/run`.
