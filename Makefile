@@ -38,17 +38,23 @@ generated: scripts/make_row_decoder.py scripts/make_top.py scripts/make_stimulus
 	$(PYTHON) scripts/make_stimulus.py
 	$(PYTHON) scripts/make_standby.py
 
-# Draw the data column, then check it and extract it
+# Draw the read path: data column, replica column and delay line
 layout:
 	$(PYTHON_EXE) layout/data_column.py
+	$(PYTHON_EXE) layout/delay_line.py
 
-# Picture of the drawn column for doc/layout.png
+# Picture of the drawn read path for doc/layout.png
 layout-plot: layout
-	$(PYTHON_EXE) scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py doc/layout.png
 
+# Extract the drawn blocks and check their DRC and LVS
 lvs: layout
 	signoff extract signoff/data_column.toml data_column
+	signoff extract signoff/replica_column.toml replica_column
+	signoff extract signoff/delay_line.toml delay_line
 	signoff run signoff/data_column.toml --only drc,lvs,pex
+	signoff run signoff/replica_column.toml --only drc,lvs,pex
+	signoff run signoff/delay_line.toml --only drc,lvs,pex
 
 # Whole macro: power-up, calibration, checkerboard and inverse
 sim: setup all

@@ -31,10 +31,9 @@ Xcolumn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 Xload dout_q dout vbench 0 sg13g2_buf_1
 Cdout dout 0 5f
 
-* the other columns on RWL5 and the stored data, then the replica wire loads as at
-* the top level; the drawn column holds its own bitlines
+* the other columns on RWL5 and the stored data, then the RRWL wire across the data
+* columns; the drawn blocks hold their own bitlines
 .include $ROOT/benches/read_row5.inc
-Crrbl rrbl 0 {c_rrbl}
 Crrwl rrwl 0 {c_rrwl}
 
 * DOUT and RQ start at 0

@@ -2,21 +2,21 @@
 * the other 15 columns' read gates and wire on RWL5, row 5 holding 1 and every other row 0
 .include $ROOT/benches/wire_loads.inc
 Crwl rwl5 0 {c_rwl_others}
-XMRWL_LOAD0 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD1 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD2 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD3 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD4 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD5 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD6 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD7 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD8 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD9 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD10 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD11 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD12 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD13 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL_LOAD14 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
+XMRWL_LOAD0 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL_LOAD1 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL_LOAD2 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL_LOAD3 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL_LOAD4 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL_LOAD5 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL_LOAD6 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL_LOAD7 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL_LOAD8 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL_LOAD9 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL_LOAD10 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL_LOAD11 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL_LOAD12 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL_LOAD13 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL_LOAD14 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
 .ic v(xcolumn.q0)=0 v(xcolumn.qb0)={va} v(xcolumn.q1)=0 v(xcolumn.qb1)={va}
 .ic v(xcolumn.q2)=0 v(xcolumn.qb2)={va} v(xcolumn.q3)=0 v(xcolumn.qb3)={va}
 .ic v(xcolumn.q4)=0 v(xcolumn.qb4)={va} v(xcolumn.q5)={va} v(xcolumn.qb5)=0

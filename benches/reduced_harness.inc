@@ -40,10 +40,9 @@ Xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl1
 Xload0 dout_q0 dout0 vbench 0 sg13g2_buf_1
 Cdout0 dout0 0 5f
 
-* wire loads: the replica lines and the dummy row as at the top level, and the
+* wire loads: RRWL and the dummy row as at the top level, and the
 * wordline wire of the other fifteen columns; column 0 holds its own lines
 .include $ROOT/benches/wire_loads.inc
-Crrbl rrbl 0 {c_rrbl}
 Crrwl rrwl 0 {c_rrwl}
 Cwwl_done wwl_done 0 {c_wwl}
 Crwl0 rwl0 0 {c_rwl_others}
@@ -114,21 +113,21 @@ XMWWL5_26 0 wwl5 0 0 sg13_lv_nmos w=0.20u l=0.13u
 XMWWL5_27 0 wwl5 0 0 sg13_lv_nmos w=0.20u l=0.13u
 XMWWL5_28 0 wwl5 0 0 sg13_lv_nmos w=0.20u l=0.13u
 XMWWL5_29 0 wwl5 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMRWL5_0 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL5_1 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL5_2 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL5_3 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL5_4 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL5_5 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL5_6 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL5_7 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL5_8 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL5_9 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL5_10 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL5_11 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL5_12 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL5_13 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL5_14 0 rwl5 0 0 sg13_lv_nmos w=0.30u l=0.13u
+XMRWL5_0 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL5_1 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL5_2 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL5_3 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL5_4 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL5_5 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL5_6 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL5_7 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL5_8 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL5_9 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL5_10 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL5_11 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL5_12 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL5_13 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL5_14 0 rwl5 0 0 sg13_lv_nmos w=0.40u l=0.13u
 XMWWL10_0 0 wwl10 0 0 sg13_lv_nmos w=0.20u l=0.13u
 XMWWL10_1 0 wwl10 0 0 sg13_lv_nmos w=0.20u l=0.13u
 XMWWL10_2 0 wwl10 0 0 sg13_lv_nmos w=0.20u l=0.13u
@@ -159,51 +158,51 @@ XMWWL10_26 0 wwl10 0 0 sg13_lv_nmos w=0.20u l=0.13u
 XMWWL10_27 0 wwl10 0 0 sg13_lv_nmos w=0.20u l=0.13u
 XMWWL10_28 0 wwl10 0 0 sg13_lv_nmos w=0.20u l=0.13u
 XMWWL10_29 0 wwl10 0 0 sg13_lv_nmos w=0.20u l=0.13u
-XMRWL10_0 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL10_1 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL10_2 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL10_3 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL10_4 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL10_5 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL10_6 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL10_7 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL10_8 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL10_9 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL10_10 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL10_11 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL10_12 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL10_13 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMRWL10_14 0 rwl10 0 0 sg13_lv_nmos w=0.30u l=0.13u
+XMRWL10_0 0 rwl10 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL10_1 0 rwl10 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL10_2 0 rwl10 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL10_3 0 rwl10 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL10_4 0 rwl10 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL10_5 0 rwl10 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL10_6 0 rwl10 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL10_7 0 rwl10 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL10_8 0 rwl10 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL10_9 0 rwl10 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL10_10 0 rwl10 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL10_11 0 rwl10 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL10_12 0 rwl10 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL10_13 0 rwl10 0 0 sg13_lv_nmos w=0.40u l=0.13u
+XMRWL10_14 0 rwl10 0 0 sg13_lv_nmos w=0.40u l=0.13u
 
 * the other fifteen columns on the remaining rows
 XMWWL0 0 wwl0 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=30
-XMRWL0 0 rwl0 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
+XMRWL0 0 rwl0 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=15
 XMWWL1 0 wwl1 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=30
-XMRWL1 0 rwl1 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
+XMRWL1 0 rwl1 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=15
 XMWWL2 0 wwl2 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=30
-XMRWL2 0 rwl2 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
+XMRWL2 0 rwl2 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=15
 XMWWL3 0 wwl3 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=30
-XMRWL3 0 rwl3 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
+XMRWL3 0 rwl3 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=15
 XMWWL4 0 wwl4 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=30
-XMRWL4 0 rwl4 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
+XMRWL4 0 rwl4 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=15
 XMWWL6 0 wwl6 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=30
-XMRWL6 0 rwl6 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
+XMRWL6 0 rwl6 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=15
 XMWWL7 0 wwl7 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=30
-XMRWL7 0 rwl7 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
+XMRWL7 0 rwl7 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=15
 XMWWL8 0 wwl8 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=30
-XMRWL8 0 rwl8 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
+XMRWL8 0 rwl8 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=15
 XMWWL9 0 wwl9 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=30
-XMRWL9 0 rwl9 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
+XMRWL9 0 rwl9 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=15
 XMWWL11 0 wwl11 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=30
-XMRWL11 0 rwl11 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
+XMRWL11 0 rwl11 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=15
 XMWWL12 0 wwl12 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=30
-XMRWL12 0 rwl12 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
+XMRWL12 0 rwl12 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=15
 XMWWL13 0 wwl13 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=30
-XMRWL13 0 rwl13 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
+XMRWL13 0 rwl13 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=15
 XMWWL14 0 wwl14 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=30
-XMRWL14 0 rwl14 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
+XMRWL14 0 rwl14 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=15
 XMWWL15 0 wwl15 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=30
-XMRWL15 0 rwl15 0 0 sg13_lv_nmos w=4.50u l=0.13u ng=15
+XMRWL15 0 rwl15 0 0 sg13_lv_nmos w=6.00u l=0.13u ng=15
 
 * the other fifteen columns on the shared control nets
 * Each column adds its write driver's two pmos and four nmos gates on WR_EN, its

@@ -19,7 +19,8 @@ XMAQ WBL WWL Q VSS sg13_lv_nmos w=0.20u l=0.13u
 XMAQB WBLB WWL QB VSS sg13_lv_nmos w=0.20u l=0.13u
 
 * read port, width set by the RBL fall time at ss_cold
-XMRD RNODE Q VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMRW RBL RWL RNODE VSS sg13_lv_nmos w=0.30u l=0.13u
+* 0.40u keeps RWL to the sense output of the drawn column under 0.9 ns there.
+XMRD RNODE Q VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMRW RBL RWL RNODE VSS sg13_lv_nmos w=0.40u l=0.13u
 
 .ends bitcell8t

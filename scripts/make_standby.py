@@ -39,8 +39,7 @@ def main():
         lines.append(f"Xcolumn{bit} {wordlines} pre_n low low low dout{bit} rbl{bit} wbl{bit} wblb{bit} va vaa 0 data_column")
     lines += [
         "",
-        "* wire loads of the replica lines and the dummy row, as at the top level",
-        f"Crrbl rrbl 0 {WIRE_LOADS_FF['c_rrbl']:.1f}f",
+        "* wire loads of RRWL and the dummy row, as at the top level",
         f"Crrwl rrwl 0 {WIRE_LOADS_FF['c_rrwl']:.1f}f",
         f"Cwwl_done wwl_done 0 {WIRE_LOADS_FF['c_wwl']:.1f}f",
     ]

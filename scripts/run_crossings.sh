@@ -10,6 +10,9 @@ mkdir -p "$out"
 # List the runs: name, bench, corner, then vdd, temp and va
 # Every run names all three, because a row's own `at` (standby at 85 C,
 # clk_to_wwl at 1.26 V) would otherwise replace the crossing's values.
+# A bench written CONFIG/BENCH runs from signoff/CONFIG.toml, the drawn
+# block's own configuration, instead of the macro's. replica_read sets no vdd:
+# the replica is on Va alone, and signoff refuses a vdd its deck never uses.
 runs=(
   "standby_ss_cold standby ss_cold vdd=1.14 temp=-20 va=0.9"
   "standby_ff_hot_vmax_1v14 standby ff_hot vdd=1.14 temp=85 va=0.9"
@@ -43,13 +46,25 @@ runs=(
   "delay_line_tt_va_1v2 delay_line tt vdd=1.2 temp=27 va=1.2"
   "delay_line_sf_cold_va_1v26 delay_line sf_cold vdd=1.26 temp=-20 va=1.26"
   "delay_line_fs_hot_va_1v14 delay_line fs_hot vdd=1.14 temp=85 va=1.14"
+  "column_read_ss_cold data_column/column_read ss_cold vdd=1.14 temp=-20 va=0.9"
+  "column_read_ff_hot_vmax_1v14 data_column/column_read ff_hot vdd=1.14 temp=85 va=0.9"
+  "column_read_ff_hot_va_1v26 data_column/column_read ff_hot vdd=1.26 temp=85 va=1.26"
+  "column_read_ss_cold_va_1v14 data_column/column_read ss_cold vdd=1.14 temp=-20 va=1.14"
+  "replica_read_ss_cold replica_column/replica_read ss_cold temp=-20 va=0.9"
+  "replica_read_ff_hot_vmax_1v14 replica_column/replica_read ff_hot temp=85 va=0.9"
+  "replica_read_ff_hot_va_1v26 replica_column/replica_read ff_hot temp=85 va=1.26"
+  "replica_read_ss_cold_va_1v14 replica_column/replica_read ss_cold temp=-20 va=1.14"
 )
 
 # Run one crossing and time it
 run_one() {
-  local name=$1 bench=$2 corner=$3
+  local name=$1 bench=$2 corner=$3 from=$config
   shift 3
-  local command=(signoff sim "$config" "$bench" --corner "$corner" -j 1 --samples 0 --out "$out/$name")
+  if [[ $bench == */* ]]; then
+    from=signoff/${bench%%/*}.toml
+    bench=${bench#*/}
+  fi
+  local command=(signoff sim "$from" "$bench" --corner "$corner" -j 1 --samples 0 --out "$out/$name")
   local setting
   for setting in "$@"; do
     command+=(--at "$setting")
@@ -86,10 +101,11 @@ if [ ${#selected[@]} -eq 0 ]; then
   exit 1
 fi
 
-# Keep two simulations going, each on one thread
+# Keep CROSSINGS_JOBS simulations going (two unless set), each on one thread
 active=0
+jobs=${CROSSINGS_JOBS:-2}
 for entry in "${selected[@]}"; do
-  if [ $active -ge 2 ]; then
+  if [ $active -ge "$jobs" ]; then
     wait -n || true
     active=$((active - 1))
   fi
