@@ -15,7 +15,6 @@ Xbuf_sae sae 0 vbench 0 sg13g2_buf_4
 Xbuf_rrwl rrwl 0 vbench 0 sg13g2_buf_8
 Xreplica rrwl pre_n sae rrbl rq va 0 replica_column
 .include $ROOT/benches/wire_loads.inc
-Crrbl rrbl 0 {c_rrbl}
 Crrwl rrwl 0 {c_rrwl}
 
 * test current at the read current, from 2 ns

@@ -19,19 +19,19 @@ Xreplica rrwl pre_n sae rrbl rq va 0 replica_column
 Xdelay rrwl 0 0 0 sae_line va 0 delay_line
 Csae_line sae_line 0 10f
 
-* The peak is taken while the reference cell already pulls, so it is the start of the
-* discharge as the model sees it, a little under the kick of a bitline left floating,
-* and its time after RRWL's mid-point is the time the read stack takes to win over the
-* coupling on RRWL's own edge.
+* The discharge runs on to the sense trip, so the ramp after the peak can be timed.
 .control
 set num_threads=1
 save rrwl rrbl
-tran 2p 4n
+tran 2p 8n
 let half = @vva[dc] / 2
 set half = "$&half"
 meas tran t_wordline when v(rrwl)=$half rise=1
 meas tran v_start find v(rrbl) at=1.95n
-meas tran v_peak max v(rrbl) from=1.95n to=3.5n
-meas tran t_peak max_at v(rrbl) from=1.95n to=3.5n
+meas tran v_peak max v(rrbl) from=1.95n to=7.5n
+meas tran t_peak max_at v(rrbl) from=1.95n to=7.5n
+set wr_vecnames
+set wr_singlescale
+wrdata @WAVES@ v(rrwl) v(rrbl)
 .endc
 .end

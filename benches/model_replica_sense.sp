@@ -8,17 +8,19 @@ VVA va 0 {va}
 VBENCH vbench 0 {va}
 VVMAX vmax 0 {vdd}
 
-* precharge off at 1 ns, SAE after the trial delay
+* precharge off at 1 ns
 VPRE_SRC pre_src 0 pwl(0 0 1n 0 1.1n {va})
-VSAE_SRC sae_src 0 pwl(0 0 @SAE_AT@ 0 @SAE_TOP@ {va})
 Xbuf_pre pre_n pre_src vbench 0 sg13g2_buf_4
-Xbuf_sae sae sae_src vbench 0 sg13g2_buf_4
 Xreplica rrwl pre_n sae rrbl rq va 0 replica_column
-
 .include $ROOT/benches/model_rrwl.inc
 
-* the delay line's input on RRWL, its output loaded as SAE is
-Xdelay rrwl 0 0 0 sae_line va 0 delay_line
+* SAE from a delay line at code 0 whose input comes after the trial delay
+* SAE then has the edge and the load that the calibration's SAE has, while a second
+* line on RRWL loads it as the real one does.
+VSTART_SRC start_src 0 pwl(0 0 @SAE_AT@ 0 @SAE_TOP@ {va})
+Xbuf_start start start_src vbench 0 sg13g2_buf_4
+Xdelay start 0 0 0 sae va 0 delay_line
+Xdelay_load rrwl 0 0 0 sae_line va 0 delay_line
 Csae_line sae_line 0 10f
 
 * control's inputs on SAE

@@ -1,8 +1,10 @@
-* RRWL as at the top level: the row decoder's own last stage, rising at 2 ns, into the
-* replica column, the delay line input and the wire
-VWL_SRC wl_src 0 pwl(0 {va} 2n {va} 2.1n 0)
-Xbuf_wl rrwl_b wl_src vbench 0 sg13g2_buf_1
+* RRWL as at the top level: the row decoder's own last two stages, the NOR of the read
+* phase and RRD and the inverter that drives RRWL, with the phase rising at 2 ns from a
+* kit buffer, into the replica column, the delay line input and the wire. The NOR's
+* 0.4u pull-down sets RRWL's edge, and with it the delay line's start.
+VWL_SRC wl_src 0 pwl(0 0 2n 0 2.1n {va})
+Xbuf_wl rd_ph wl_src vbench 0 sg13g2_buf_1
+Xrrwl_gate rd_ph 0 rrwl_b va 0 row_decoder_nor2 wn=0.4u wp=1.2u
 Xrrwl_drive rrwl_b rrwl va 0 row_decoder_inv wn=0.5u wp=1.2u
 .include $ROOT/benches/wire_loads.inc
-Crrbl rrbl 0 {c_rrbl}
 Crrwl rrwl 0 {c_rrwl}

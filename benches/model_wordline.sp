@@ -51,9 +51,8 @@ Xcolumn wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl1
 Xload dout_q dout vbench 0 sg13g2_buf_1
 Cdout dout 0 5f
 
-* row 5 loads and data, replica lines and the dummy row as at the top level
+* row 5 loads and data, RRWL and the dummy row as at the top level
 .include $ROOT/benches/read_row5.inc
-Crrbl rrbl 0 {c_rrbl}
 Crrwl rrwl 0 {c_rrwl}
 Cwwl_done wwl_done 0 {c_wwl}
 

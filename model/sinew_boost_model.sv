@@ -14,12 +14,12 @@ module sinew_boost_model (
     output logic        RQ
 );
 
-  localparam int Parameters = 16;
+  localparam int Parameters = 17;
 
   // Parameters in ns, V, fF and uA
   real va_v, t_wl_ns, t0_ns, step_ns;
-  real c_replica_ff, i_replica_ua, v_trip_replica_v, v_kick_replica_v, t_peak_replica_ns;
-  real c_data_ff, i_data_ua, v_trip_data_v, v_kick_data_v, t_peak_data_ns;
+  real reference_cells, i_reference_ua, c_replica_ff, v_trip_replica_v, v_kick_replica_v, t_start_replica_ns;
+  real c_data_ff, i_data_ua, v_trip_data_v, v_kick_data_v, t_start_data_ns;
   real t_setup_ns, t_out_ns;
 
   // Derived figures
@@ -54,7 +54,7 @@ module sinew_boost_model (
     if (name == "t0_ns")            begin t0_ns            = value; return 2; end
     if (name == "step_ns")          begin step_ns          = value; return 3; end
     if (name == "c_replica_ff")     begin c_replica_ff     = value; return 4; end
-    if (name == "i_replica_ua")     begin i_replica_ua     = value; return 5; end
+    if (name == "reference_cells")  begin reference_cells  = value; return 5; end
     if (name == "v_trip_replica_v") begin v_trip_replica_v = value; return 6; end
     if (name == "c_data_ff")        begin c_data_ff        = value; return 7; end
     if (name == "i_data_ua")        begin i_data_ua        = value; return 8; end
@@ -63,8 +63,9 @@ module sinew_boost_model (
     if (name == "t_out_ns")         begin t_out_ns         = value; return 11; end
     if (name == "v_kick_replica_v") begin v_kick_replica_v = value; return 12; end
     if (name == "v_kick_data_v")    begin v_kick_data_v    = value; return 13; end
-    if (name == "t_peak_replica_ns") begin t_peak_replica_ns = value; return 14; end
-    if (name == "t_peak_data_ns")    begin t_peak_data_ns    = value; return 15; end
+    if (name == "t_start_replica_ns") begin t_start_replica_ns = value; return 14; end
+    if (name == "t_start_data_ns")    begin t_start_data_ns    = value; return 15; end
+    if (name == "i_reference_ua")     begin i_reference_ua     = value; return 16; end
     return -1;
   endfunction
 
@@ -98,25 +99,32 @@ module sinew_boost_model (
     if (!(&seen)) $fatal(1, "model: %s gives %0d of the %0d parameters", path, $countones(seen), Parameters);
 
     // Reject values the equations cannot use
-    if (va_v <= 0.0 || c_replica_ff <= 0.0 || c_data_ff <= 0.0 || i_replica_ua <= 0.0 || i_data_ua <= 0.0)
+    if (va_v <= 0.0 || c_replica_ff <= 0.0 || c_data_ff <= 0.0 || i_data_ua <= 0.0 || i_reference_ua <= 0.0)
       $fatal(1, "model: supply, capacitances and currents must be positive");
+    if (reference_cells < 1.0 || reference_cells != $floor(reference_cells))
+      $fatal(1, "model: reference_cells must be a whole number of cells");
     if (v_trip_replica_v <= 0.0 || v_trip_replica_v >= va_v || v_trip_data_v <= 0.0 || v_trip_data_v >= va_v)
       $fatal(1, "model: trip points must lie between 0 and va_v");
     if (t_wl_ns < 0.0 || t0_ns <= 0.0 || step_ns <= 0.0 || t_out_ns < 0.0)
       $fatal(1, "model: delays must be positive and the step above zero");
     if (v_kick_replica_v < 0.0 || v_kick_data_v < 0.0)
       $fatal(1, "model: the wordline kicks cannot be negative");
-    if (t_peak_replica_ns < -0.05 || t_peak_data_ns < -0.05)
+    if (t_start_replica_ns < -0.05 || t_start_data_ns < -0.05)
       $fatal(1, "model: a bitline cannot start to fall before its wordline's edge");
 
     // Discharge times of the read bitlines (fF V / uA = ns)
-    // A rising wordline first kicks its bitline above Va through the access devices'
-    // gate-drain overlap, so the discharge starts from Va plus that kick, at the bitline's
-    // peak, t_peak after the wordline's mid-point, once the read stack wins over the coupling.
-    fall_replica = c_replica_ff * (va_v + v_kick_replica_v - v_trip_replica_v) / i_replica_ua;
+    // A rising wordline first kicks its bitline above Va through the open read ports'
+    // gate-drain overlap, so the discharge runs from Va plus that kick down to the trip.
+    // The replica's k reference cells are data cells, so they draw k times a data cell's
+    // read current from a bitline that carries n data bitlines' load and the kick of k
+    // read gates. Each discharge is timed from t_start, where its steady ramp meets the
+    // peak, and a cell's current is its mean over the discharge, because the wordline
+    // settles slowly and the current reaches its full value only near the end. The
+    // replica's longer discharge sees more of the settled wordline than a data bit's.
+    fall_replica = c_replica_ff * (va_v + v_kick_replica_v - v_trip_replica_v) / (reference_cells * i_reference_ua);
     fall_data    = c_data_ff * (va_v + v_kick_data_v - v_trip_data_v) / i_data_ua;
-    t_replica    = t_peak_replica_ns + fall_replica;
-    t_data       = t_peak_data_ns + fall_data;
+    t_replica    = t_start_replica_ns + fall_replica;
+    t_data       = t_start_data_ns + fall_data;
     replica_time = t_replica + t_setup_ns;
     data_time    = t_data + t_setup_ns;
     // The design's margin: how much slower the replica bitline discharges than a data

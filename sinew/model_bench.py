@@ -146,6 +146,10 @@ def write_params(path, params):
             handle.write(f"{name} {value:.6g}\n")
 
 
+# Reference cells of the replica column, each a data cell, so the model's replica draws
+# this many data cells' read current
+REFERENCE_CELLS = 4
+
 READS = ((140e-9, 0), (160e-9, 1), (440e-9, 0), (460e-9, 1))
 MID_READ = 160e-9
 KEPT_READ = 460e-9
@@ -260,8 +264,11 @@ def measure_delay_line(bench):
 
 
 def measure_port(bench, column, supply, kick):
-    """Trip point of the sense inverter, and read current half-way from the kicked bitline to it."""
-    figures = parse_figures(bench.simulate(f"model_{column}_port.sp", f"{column}_port", KICK=f"{kick:.6g}"))
+    """Trip point of the sense inverter, and the read current with the bitline held half-way
+    from its kicked start to the trip, settled and as waves from the wordline's edge on."""
+    waves_path = os.path.join(bench.folder, f"{column}_port_waves.txt")
+    figures = parse_figures(bench.simulate(f"model_{column}_port.sp", f"{column}_port", KICK=f"{kick:.6g}",
+                                           WAVES=waves_path))
     names = ["v_trip", "i_read", "v_held", "v_mid", "v_wordline"] + (["v_cell"] if column == "data" else [])
     values = dict(zip(names, require(figures, names, f"{column}_port")))
     if abs(values["v_held"] - values["v_mid"]) > 2e-3 or values["v_wordline"] < 0.95 * supply:
@@ -271,23 +278,85 @@ def measure_port(bench, column, supply, kick):
         raise MeasurementError(f"{column}_port: the read cell lost its 1")
     if not 0 < values["v_trip"] < supply or not -values["i_read"] > 0:
         raise MeasurementError(f"{column}_port: trip {values['v_trip']} V, current {values['i_read']} A")
-    return values["v_trip"], -values["i_read"]
+    return values["v_trip"], -values["i_read"], read_waves(waves_path)
+
+
+def window_current(time, wordline, current, begin_ns, end_ns):
+    """Mean of a held bitline's read current from begin_ns to end_ns after the wordline's mid-point, in A.
+
+    The current is the held source's, which flows into the bitline, so the cell's current is its negative.
+    """
+    supply = float(np.max(wordline))
+    edges = rising_crossings(time, wordline, supply / 2)
+    if edges.size != 1:
+        raise MeasurementError(f"window current: {edges.size} rising wordline edges, expected one")
+    begin, end = edges[0] + begin_ns * 1e-9, edges[0] + end_ns * 1e-9
+    if not begin < end <= time[-1]:
+        raise MeasurementError(f"window current: window {begin_ns:.3f} to {end_ns:.3f} ns lies outside the run")
+    grid = np.linspace(begin, end, 201)
+    drawn = -float(np.mean(np.interp(grid, time, current)))
+    if not drawn > 0:
+        raise MeasurementError(f"window current: {drawn} A drawn from the bitline")
+    return drawn
+
+
+def discharge_current(port, start_ns, charge, settled):
+    """Mean read current over a discharge that starts start_ns after the wordline's mid-point and
+    removes charge (C times the swing, in C): the held current is integrated from the start until
+    it has carried that charge. settled is the current at the end of the run, for the check."""
+    time, wordline, current = port
+    supply = float(np.max(wordline))
+    edges = rising_crossings(time, wordline, supply / 2)
+    if edges.size != 1:
+        raise MeasurementError(f"discharge: {edges.size} rising wordline edges, expected one")
+    begin = edges[0] + start_ns * 1e-9
+    grid = np.linspace(begin, time[-1], 4001)
+    drawn = -np.interp(grid, time, current)
+    carried = np.concatenate(([0.0], np.cumsum((drawn[1:] + drawn[:-1]) / 2 * np.diff(grid))))
+    # a brief coupling current against the read must not fold the running charge back
+    carried = np.maximum.accumulate(carried)
+    if not carried[-1] > charge or not settled > 0:
+        raise MeasurementError(f"discharge: {carried[-1]:.4g} C carried by the end of the run, {charge:.4g} C needed")
+    end = float(np.interp(charge, carried, grid))
+    return charge / (end - begin)
 
 
 def measure_kick(bench, column):
     """Rise of the bitline above its precharged level as its wordline comes up, in V, and the
-    time of its peak, where the discharge starts, after the wordline's mid-point, in ns."""
-    figures = parse_figures(bench.simulate(f"model_{column}_kick.sp", f"{column}_kick"))
-    v_start, v_peak, t_wordline, t_peak = require(figures, ["v_start", "v_peak", "t_wordline", "t_peak"],
-                                                  f"{column}_kick")
+    waves of the wordline and the bitline through the discharge."""
+    waves_path = os.path.join(bench.folder, f"{column}_kick_waves.txt")
+    figures = parse_figures(bench.simulate(f"model_{column}_kick.sp", f"{column}_kick", WAVES=waves_path))
+    v_start, v_peak = require(figures, ["v_start", "v_peak"], f"{column}_kick")
     if v_peak < v_start:
         raise MeasurementError(f"{column}_kick: peak {v_peak} V below the start {v_start} V")
-    lag = (t_peak - t_wordline) * 1e9
-    # The peak may sit a step or two before the mid-point on a fast edge; a peak far from
-    # the edge means the wordline or the bitline did not move as the deck expects.
-    if not -0.05 < lag < 1.0:
-        raise MeasurementError(f"{column}_kick: peak {lag:.3f} ns after the wordline's mid-point")
-    return v_peak - v_start, lag
+    return v_peak - v_start, read_waves(waves_path)
+
+
+def ramp_start(time, wordline, bitline, v_trip):
+    """Time after the wordline's mid-point at which the bitline's steady ramp meets its peak, in ns.
+
+    The ramp is the line through the bitline's crossings at 30% and 80% of the way from its
+    peak down to the sense trip point.
+    """
+    supply = float(np.max(wordline))
+    edges = rising_crossings(time, wordline, supply / 2)
+    if edges.size != 1:
+        raise MeasurementError(f"ramp: {edges.size} rising wordline edges, expected one")
+    after = time > edges[0]
+    peak_index = int(np.argmax(np.where(after, bitline, -np.inf)))
+    v_peak = float(bitline[peak_index])
+    if not v_peak > v_trip:
+        raise MeasurementError(f"ramp: peak {v_peak} V not above the trip {v_trip} V")
+    crossings = []
+    for fraction in (0.3, 0.8):
+        level = v_peak - fraction * (v_peak - v_trip)
+        at = first_crossing(time, bitline, level, time[peak_index], time[-1])
+        if at is None:
+            raise MeasurementError(f"ramp: the bitline never fell to {level:.3f} V")
+        crossings.append((at, level))
+    (t_high, v_high), (t_low, v_low) = crossings
+    slope = (v_high - v_low) / (t_low - t_high)
+    return (t_high - (v_peak - v_high) / slope - edges[0]) * 1e9
 
 
 def measure_charge(bench, column, current, v_trip):
@@ -300,21 +369,25 @@ def measure_charge(bench, column, current, v_trip):
 def measure_capture(bench, deck, v_trip, supply, **values):
     """Bisect the enable delay at which the capture flop first takes the flipped sense output.
 
-    Returns the enable's delay after the bitline's trip in ns and, where the deck times a
-    wordline, the enable and the trip after the wordline in ns and the bitline's highest
-    excursion above Va in mV.
+    The deck's SAE comes from a delay line at code 0 whose input edge is moved. Returns the
+    enable's delay after the bitline's trip in ns and, where the deck times a wordline, the
+    enable and the trip after the wordline in ns and the bitline's highest excursion above
+    Va in mV.
     """
     trials = []
+    settle = [3.0e-9]
 
     def trial(delay):
         start = 2e-9 + delay
+        check = start + settle[0]
         name = f"{deck}_{len(trials)}"
         figures = parse_figures(bench.simulate(
             f"model_{deck}.sp", name, SAE_AT=f"{start * 1e9:.4f}n",
-            SAE_TOP=f"{(start + 0.1e-9) * 1e9:.4f}n", CHECK=f"{(start + 1.4e-9) * 1e9:.4f}n",
-            STOP=f"{(start + 1.5e-9) * 1e9:.4f}n", VTRIP=f"{v_trip:.6g}", **values))
+            SAE_TOP=f"{(start + 0.1e-9) * 1e9:.4f}n", CHECK=f"{check * 1e9:.4f}n",
+            STOP=f"{(check + 0.1e-9) * 1e9:.4f}n", VTRIP=f"{v_trip:.6g}", **values))
         names = ["t_enable", "t_trip", "v_captured"] + (["t_wordline", "v_peak"] if "t_wordline" in figures else [])
         result = dict(zip(names, require(figures, names, name)))
+        result["start"] = start
         trials.append(result)
         return result["v_captured"] > supply / 2, result
 
@@ -322,8 +395,15 @@ def measure_capture(bench, deck, v_trip, supply, **values):
     late_pass, late = trial(6e-9)
     if not late_pass:
         raise MeasurementError(f"{deck}: the read fails even with the enable 6 ns late")
-    guess = late["t_trip"] - 2e-9
-    ends = bisect(trial, guess - 1.0e-9, guess + 1.0e-9, 5e-12)
+    lag = late["t_enable"] - late["start"]
+    if not 0 < lag < 2.5e-9:
+        raise MeasurementError(f"{deck}: SAE came {lag * 1e9:.3f} ns after the delay line's input")
+    # Judge each capture 5 ns after SAE, well before cal_ctrl samples RQ. Near the edge the
+    # flop resolves slowly, and at 1.4 ns it still sat half-way in trials that then fell
+    # back to 0 (ss_cold, 2026-12-25), which put the edge early.
+    settle[0] = lag + 5e-9
+    guess = late["t_trip"] - lag - 2e-9
+    ends = bisect(trial, guess - 0.5e-9, guess + 1.5e-9, 5e-12)
     after_trip = np.mean([end["t_enable"] - end["t_trip"] for end in ends]) * 1e9
     progress(f"{deck}: enable {after_trip:.4f} ns after the trip, {len(trials)} trials")
     if "t_wordline" not in late:
@@ -351,33 +431,50 @@ def main():
         params["t_wl_ns"] = timing["t_wl_ns"]
         delays = measure_delay_line(bench)
         params["t0_ns"], params["step_ns"] = line_fit(delays)
-        (kick_replica, lag_replica), (kick_data, lag_data) = measure_kick(bench, "replica"), measure_kick(bench, "data")
-        v_trip_replica, i_replica = measure_port(bench, "replica", supply, kick_replica)
+        (kick_replica, waves_replica), (kick_data, waves_data) = measure_kick(bench, "replica"), measure_kick(bench, "data")
+        v_trip_replica, i_replica, port_replica = measure_port(bench, "replica", supply, kick_replica)
         c_replica = measure_charge(bench, "replica", i_replica, v_trip_replica)
-        v_trip_data, i_data = measure_port(bench, "data", supply, kick_data)
-        c_data = measure_charge(bench, "data", i_data, v_trip_data)
-        params.update(c_replica_ff=c_replica * 1e15, i_replica_ua=i_replica * 1e6, v_trip_replica_v=v_trip_replica,
-                      v_kick_replica_v=kick_replica, t_peak_replica_ns=lag_replica,
-                      c_data_ff=c_data * 1e15, i_data_ua=i_data * 1e6, v_trip_data_v=v_trip_data,
-                      v_kick_data_v=kick_data, t_peak_data_ns=lag_data)
+        v_trip_data, i_data_settled, port_data = measure_port(bench, "data", supply, kick_data)
+        c_data = measure_charge(bench, "data", i_data_settled, v_trip_data)
+        start_replica = ramp_start(wave(waves_replica, "time"), wave(waves_replica, "rrwl"),
+                                   wave(waves_replica, "rrbl"), v_trip_replica)
+        start_data = ramp_start(wave(waves_data, "time"), wave(waves_data, "rwl5"), wave(waves_data, "rbl"),
+                                v_trip_data)
 
-        # Time the capture on the reference cell's own discharge, started just above the trip point
-        params["t_setup_ns"], _ = measure_capture(bench, "replica_capture", v_trip_replica, supply,
-                                                  VSTART=f"{v_trip_replica + 0.05:.6g}")
+        # Average a data cell's current over its own discharge and over the replica's, while
+        # the wordline settles
+        data_cell = (wave(port_data, "time"), wave(port_data, "rwl5"), wave(port_data, "i(vbl)"))
+        i_data = discharge_current(data_cell, start_data, c_data * (supply + kick_data - v_trip_data), i_data_settled)
+        i_cell = discharge_current(data_cell, start_replica,
+                                   c_replica * (supply + kick_replica - v_trip_replica) / REFERENCE_CELLS,
+                                   i_data_settled)
+        params.update(reference_cells=REFERENCE_CELLS, i_reference_ua=i_cell * 1e6,
+                      c_replica_ff=c_replica * 1e15, v_trip_replica_v=v_trip_replica,
+                      v_kick_replica_v=kick_replica, t_start_replica_ns=start_replica,
+                      c_data_ff=c_data * 1e15, i_data_ua=i_data * 1e6, v_trip_data_v=v_trip_data,
+                      v_kick_data_v=kick_data, t_start_data_ns=start_data)
+
+        # Bisect the transistors' replica time
+        # The capture setup is taken from the same bisection, on the replica's own discharge,
+        # because the sense inverter's delay after the trip point follows the bitline's slope
+        # there. Row model_replica therefore judges the bitline equation.
+        replica_setup_ns, replica = measure_capture(bench, "replica_sense", v_trip_replica, supply)
+        params["t_setup_ns"] = replica_setup_ns
         params["t_out_ns"] = timing["t_out_ns"]
         for name, value in params.items():
             report(name, value)
         report("t_rrwl_ns", timing["t_rrwl_ns"])
+        i_reference = discharge_current((wave(port_replica, "time"), wave(port_replica, "rrwl"),
+                                         wave(port_replica, "i(vbl)")), start_replica,
+                                        c_replica * (supply + kick_replica - v_trip_replica), i_replica)
+        report("i_replica_ua", i_reference * 1e6)
+        report("reference_current_ratio", i_reference / (REFERENCE_CELLS * i_cell))
         for code, delay in enumerate(delays):
             report(f"delay_code{code}_ns", delay)
         write_params(os.path.join(folder, "model.params"), params)
-
-        # Bisect the transistors' replica time
-        replica_setup_ns, replica = measure_capture(bench, "replica_sense", v_trip_replica, supply)
         replica_ns = replica["enable"]
         report("replica_ns", replica_ns)
         report("replica_trip_ns", replica["trip"])
-        report("replica_setup_ns", replica_setup_ns)
         report("replica_kick_mv", replica["kick_mv"])
 
         # Read before and after calibration on the reduced deck

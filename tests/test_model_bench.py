@@ -182,3 +182,80 @@ def test_read_path_orders_the_two_reads():
 def test_read_path_without_a_dout_edge_fails():
     with pytest.raises(MeasurementError, match="DOUT0"):
         model_bench.analyse_read_path(*read_path_waves(dout_rises=False))
+
+
+# start of a bitline's steady ramp
+
+def ramp_waves(kick=0.0, rate=1e9, start=1.3e-9, edges=1):
+    time = np.linspace(0, 4e-9, 4001)
+    wordline = np.where(time > 1.0e-9, 0.9, 0.0) if edges == 1 else np.where(
+        (time > 1.0e-9) & (time < 2.0e-9) | (time > 3.0e-9), 0.9, 0.0)
+    bump = kick * np.clip(1 - np.abs(time - 1.15e-9) / 0.15e-9, 0, None)
+    bitline = 1.0 + bump - rate * np.clip(time - start, 0, None)
+    return time, wordline, bitline
+
+
+def test_ramp_start_finds_where_the_line_meets_the_peak():
+    time, wordline, bitline = ramp_waves()
+    # the wordline's mid-point lies half a sample after 1.0 ns
+    assert model_bench.ramp_start(time, wordline, bitline, 0.5) == pytest.approx(0.2995, abs=2e-3)
+
+
+def test_ramp_start_moves_with_a_later_ramp_and_ignores_the_slope():
+    time, wordline, bitline = ramp_waves(rate=0.5e9, start=1.6e-9)
+    assert model_bench.ramp_start(time, wordline, bitline, 0.5) == pytest.approx(0.5995, abs=2e-3)
+
+
+def test_ramp_start_runs_from_a_kicked_peak():
+    time, wordline, bitline = ramp_waves(kick=0.01)
+    # a 10 mV kick moves the peak up, so the ramp meets it 10 ps earlier
+    assert model_bench.ramp_start(time, wordline, bitline, 0.5) == pytest.approx(0.2895, abs=2e-3)
+
+
+def test_ramp_start_refuses_a_bitline_that_stays_up_or_two_edges():
+    time, wordline, bitline = ramp_waves()
+    with pytest.raises(MeasurementError):
+        model_bench.ramp_start(time, wordline, np.full_like(time, 1.0), 0.5)
+    with pytest.raises(MeasurementError):
+        model_bench.ramp_start(time, wordline, bitline, 1.2)
+    time, wordline, bitline = ramp_waves(edges=2)
+    with pytest.raises(MeasurementError):
+        model_bench.ramp_start(time, wordline, bitline, 0.5)
+
+
+# read current over a discharge
+
+def current_waves(settle=0.0):
+    time = np.linspace(0, 8e-9, 8001)
+    wordline = np.where(time > 2.0e-9, 0.9, 0.0)
+    # the held source sinks the cell's current as a negative branch current
+    drawn = 20e-6 * np.clip((time - 2.0e-9) / settle, 0, 1) if settle else np.where(time > 2.0e-9, 20e-6, 0.0)
+    return time, wordline, -drawn
+
+
+def test_window_current_is_the_mean_drawn_current():
+    time, wordline, current = current_waves(settle=1e-9)
+    # 0 to 1 ns after the edge the current ramps from 0 to 20 uA, so its mean is 10 uA
+    assert model_bench.window_current(time, wordline, current, 0.0, 1.0) == pytest.approx(10e-6, rel=1e-2)
+    assert model_bench.window_current(time, wordline, current, 1.0, 2.0) == pytest.approx(20e-6, rel=1e-3)
+
+
+def test_window_current_refuses_a_wrong_sign_or_a_window_outside_the_run():
+    time, wordline, current = current_waves()
+    with pytest.raises(MeasurementError):
+        model_bench.window_current(time, wordline, -current, 0.5, 1.0)
+    with pytest.raises(MeasurementError):
+        model_bench.window_current(time, wordline, current, 1.0, 0.5)
+    with pytest.raises(MeasurementError):
+        model_bench.window_current(time, wordline, current, 1.0, 9.0)
+
+
+def test_discharge_current_agrees_with_its_own_window():
+    port = current_waves(settle=1e-9)
+    # 10 fC at 20 uA settled takes 0.5 ns; over a ramping current the discharge is longer
+    current = model_bench.discharge_current(port, 0.0, 10e-15, 20e-6)
+    fall = 10e-15 / current * 1e9
+    assert model_bench.window_current(*port, 0.0, fall) == pytest.approx(current, rel=1e-3)
+    # the charge of a current ramping to 20 uA over 1 ns reaches 10 fC after 1 ns, a mean of 10 uA
+    assert current == pytest.approx(10e-6, rel=1e-3)
+    assert model_bench.discharge_current(current_waves(), 0.5, 10e-15, 20e-6) == pytest.approx(20e-6, rel=1e-3)
