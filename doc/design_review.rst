@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, by reading and hand calculation only. A second reading of the architecture against the specification followed, and a third review read the first cut with the remaining work and ran a few short decks of its cells. Each case below is kept with the fix adopted and the bench, row or run that shows it. A row named here belongs to ``signoff/sinew_boost.toml``; an entry marked *not built yet* stands in ``signoff/pending`` until its part exists.
+The architecture was reviewed before any circuit was drawn, by reading and hand calculation only. A second reading of the architecture against the specification followed, and a third review read the first cut with the remaining work and ran a few short decks of its cells. Each case below is kept with the fix adopted and the bench, row or run that shows it. A row named here belongs to ``signoff/sinew_boost.toml``; an entry whose part is not built yet stands in ``signoff/pending`` until it exists.
 
 First review
 ------------
@@ -28,13 +28,13 @@ First review
    * - R3
      - The replica bitline and wordline were lighter than a data column's, so the calibrated SAE fired before a data bitline crossed the trip.
      - Serious
-     - The replica column has the data column's devices on RRBL, 15 dummy read gates plus the reference on RRWL, and the same top-level wire estimates.
-     - Rows ``function`` and ``access`` at every corner on the extracted data column. The replica's RRBL and RRWL carry the wiring that the column's extraction gives a data RBL and a row's RWL (``doc/layout.md``), and row ``read_slack_mismatch`` holds the slowest data bit against the calibrated SAE.
+     - The replica column is drawn from the data cells and the data column's periphery: seven bitlines of data cells on RRBL, each with its precharge and sense gates, and sixteen read gates on RRWL (four reference cells and twelve dummies), with RRWL's wire across the data array from the column's extraction (case V1).
+     - Rows ``function`` and ``access`` at every corner, with the data column, the replica and the delay line extracted, and row ``read_slack_mismatch``, which holds the slowest data bit against the calibrated SAE.
    * - R4
      - One guard step did not cover the spread between the replica cell and the slowest of 256 data bits, and a first pass at code 7 kept no guard.
      - Serious
-     - The reference cell's read driver is longer, so RRBL falls at least 35% slower than a nominal data bitline. A first pass at code 7 raises CAL_FAIL.
-     - Row ``read_slack`` (bench ``read_path``) at every corner, and row ``read_slack_mismatch``, 30 fixed-seed samples at ss_cold and sf_cold. On the extracted column, the clean-clone CI of 2026-12-24 at commit 5fc4bdf gave a slack of 1.19 to 1.92 ns at ss_cold and 0.68 to 1.22 ns at sf_cold. On the schematic, ``signoff sim signoff/sinew_boost.toml read_path --corner ss_cold,sf_cold --samples 30`` of the same day gave 1.21 to 1.80 ns and 0.79 to 1.28 ns. The logic bench for the code 7 case (*not built yet*).
+     - Four reference cells discharge seven bitlines' load, so RRBL falls about 7/4 times slower than a data bitline (case V1). A first pass at code 7 raises CAL_FAIL.
+     - Row ``read_slack`` (bench ``read_path``) at every corner, and row ``read_slack_mismatch``, 30 fixed-seed samples at ss_cold and sf_cold. On the extracted column, the clean-clone CI of 2026-12-24 at commit 5fc4bdf gave a slack of 1.19 to 1.92 ns at ss_cold and 0.68 to 1.22 ns at sf_cold. On the schematic, ``signoff sim signoff/sinew_boost.toml read_path --corner ss_cold,sf_cold --samples 30`` of the same day gave 1.21 to 1.80 ns and 0.79 to 1.28 ns. With the drawn 7/4 replica and the drawn delay line, ``signoff sim signoff/sinew_boost.toml read_path`` of 2026-12-25 at ss_cold and at sf_cold gave 0.403 to 0.852 ns and 0.389 to 0.638 ns over the same 30 seeds. Row ``logic_bench`` holds the code 7 case with the typed set ``tests/cases/logic_first_pass_7.params``, which must end with CAL_FAIL high and code 7.
    * - R5
      - Binary-weighted parallel starving devices make the delay a reciprocal of the code, which forces t0 above 3 ns.
      - Serious
@@ -74,7 +74,7 @@ First review
      - The flow's voltage-scaling ratio was measured at -20 C only.
      - Minor
      - It is measured at -20 C and 85 C and the larger is taken.
-     - The ratio bench beside the flow's constraint (*not built yet*).
+     - ``benches/gate_chain.sp``, which the ``flow`` bench runs on the slow models at -20 C and 85 C before it sets the period (rows ``flow_setup`` and ``flow_hold``).
 
 Second review
 -------------
@@ -124,13 +124,13 @@ Third review
    * - T1
      - A planted fault in the data cell's read driver could not be caught. Once the column is drawn, every bench simulates its extracted netlist, so a patch to the bitcell reaches only the replica's dummies and the one-cell benches, and even on the schematic the slower data bit still leads the replica.
      - Serious
-     - The planted fault that must move the model is the replica reference's read driver drawn at l = 0.16 um instead of 1.6 um. The replica stays a schematic, so the patch reaches every bench, and its sense time falls below t0 at ss_cold.
-     - Rows ``model_first_pass`` (ss_cold) and ``model_ratio`` (every corner) on the model bench, with the planted fault ``read_driver`` aimed at ``model_first_pass``.
+     - The planted fault that must move the model is in the replica. Since the replica is drawn, it is a fifth reference cell, patched into both its schematic and its layout script (case V4).
+     - Row ``model_replica_vmax_slow`` on the model bench, with the planted fault ``replica_reference`` aimed at it.
    * - T2
      - The agreement row alone could not see the model's bitline equations, because replica and data discharge enter the model's access only through the code, and a replica time 25% off moves access by 7 to 13%.
      - Serious
      - The model bench also holds the model's first passing code equal to the transistors' and its replica time within 10% of theirs, at every corner and once at Va = Vmax.
-     - Rows ``model_code`` and ``model_replica`` at every corner, and their ``_vmax_slow`` (ss_cold, Va 1.14 V) and ``_vmax_fast`` (ff_hot, Va 1.26 V) rows. Their first runs found the model's replica time 16 to 26% short (case V1).
+     - Rows ``model_code`` and ``model_replica`` at every corner, and their ``_vmax_slow`` (ss_cold, Va 1.14 V) and ``_vmax_fast`` (ff_hot, Va 1.26 V) rows. Their first runs found the model's replica time 16 to 26% short (case M1).
    * - T3
      - CI's floor is a serial path, not the total CPU over eight cores. One configuration ran after the other and the faults after the rows, so the path was 35 to 45 minutes.
      - Serious
@@ -189,7 +189,7 @@ These came up while the data column was drawn and the mode changes and crossings
    * - U6
      - With Va at Vmax the smallest delay step falls to 0.073 ns, under the 0.1 ns that the step row holds at Va 0.9 V.
      - Minor
-     - None. The read speeds up with Va by as much, and calibration keeps code 5 or 6 with 0.51 to 0.86 ns of slack (``doc/crossings.md``).
+     - None. The read speeds up with Va by more. With the rebuilt delay line the smallest step is 0.083 ns there, and code 0 already passes at Va = Vmax, so calibration keeps code 1 with 0.165 to 0.262 ns of slack (crossing runs of 2026-12-25, ``doc/crossings.md``).
      - Row ``read_slack_high_va`` at sf_cold and ff_hot.
    * - U7
      - The reduced-deck benches allowed calibration only up to a first pass at code 3, and the drawn column moved it to 4.
@@ -219,13 +219,53 @@ Cases found while building the model
      - Severity
      - Fix
      - Covered by
-   * - V1
+   * - M1
      - The model's replica time was 16 to 26% short of the transistors' and its first passing code 1 to 2 low, while its access still agreed within 11%. RRWL lifts RRBL 108 to 147 mV above Va through the sixteen read-access devices before the discharge, and the reference cell's current falls away below the trip point.
      - Serious
-     - The model starts each bitline at its peak, Va plus its measured kick, at the time the kick deck finds after the wordline's mid-point on the row decoder's own RRWL edge, and reads the current half-way from there to the trip point; the capture setup is timed on the reference cell's own discharge. The replica time is then 4.6 to 8.3% short at the seven points (model bench runs of 2026-12-24, and the same figures in the clean-clone CI of 2026-12-25 at commit 1c979de). The first passing code still misses cal_ctrl's by one at three points, because the transistors' bisection and their calibration disagree by one code at five (``doc/failures.md``).
+     - The model starts each bitline at its peak, Va plus its measured kick, at the time the kick deck finds after the wordline's mid-point on the row decoder's own RRWL edge, and reads the current half-way from there to the trip point; the capture setup is timed on the reference cell's own discharge. The replica time is then 4.6 to 8.3% short at the seven points (model bench runs of 2026-12-24, and the same figures in the clean-clone CI of 2026-12-25 at commit 1c979de). The first passing code still missed cal_ctrl's by one at three points, because the transistors' bisection and their calibration disagreed by one code at five. With the drawn replica, the mean current over the discharge on the decoder's wordline edge and a start where the steady fall meets the peak, the replica time is 0.6 to 2.4% short and the model lands on the bisection's code at all seven points (model bench runs of 2026-12-25); the bisection still passes one code below cal_ctrl at sf_cold, fs_hot and ss_cold with Va 1.14 V, because its flop starts with RQ high (``doc/failures.md``).
      - Rows ``model_replica`` and ``model_code`` and their Va = Vmax rows; ``model_code`` and its Va = Vmax rows stand in ``signoff/pending``.
-   * - V2
+   * - M2
      - The drawn column's capture flop takes the sense output about 0.56 ns after SAE_D at tt, so its setup could not be bracketed at ss_cold.
      - Minor
-     - The model's setup time is taken on the replica's flop, a schematic. The flop's clock lines have since been shortened and their inverters sized (U8), and the setup was not measured again on the drawn column.
+     - The model's setup time is taken on the replica's flop, now drawn and extracted with the replica. The data flop's clock lines have since been shortened and their inverters sized (U8), and the setup was not measured again on the drawn column.
      - ``doc/failures.md``. No row holds it.
+
+Review of the work beyond the specification
+-------------------------------------------
+
+These cases came from a review of the first cut beyond the specification, before the read path was drawn. V5, V7 and V8 concern blocks that are not built or not drawn yet (the retention latch, the dummy row across the macro and the row decoder's level shifters) and have no line here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - No small n/k put the replica ratio in its window, because all sixteen replica cells hung their read gates on RRWL and RRBL took a wordline kick of 108 to 147 mV. A single long-channel reference also added its own mismatch.
+     - Serious
+     - The replica is built from data cells: seven bitlines of sixteen cells on RRBL, four of them reference cells on RRWL, the others with their read gates low, and twelve dummy read gates with drain and source on VSS for RRWL's gate load. RRBL's kick is 12 to 17 mV. 7/4 rather than 5/3 keeps most mismatch samples on one first pass (``doc/failures.md``).
+     - Rows ``model_ratio`` at the five corners and ``model_ratio_vmax_slow`` and ``_vmax_fast``: 1.513 to 1.626 in ``signoff sim signoff/sinew_boost.toml model`` of 2026-12-25. Rows ``read_slack_mismatch``, ``read_slack_spread`` and ``first_pass_mismatch`` (30 fixed-seed samples): at ss_cold the read slack's mean is 0.625 ns, its standard deviation 0.087 ns and its mean less 4.5 sigma 0.234 ns, with first passes 1 to 3; at sf_cold 0.480, 0.056 and 0.230 ns, first passes 1 to 2 (``signoff sim signoff/sinew_boost.toml read_path`` of 2026-12-25).
+   * - V2
+     - A tracking replica captures below the seven-stage delay line's t0 of 1.30 ns at ss_cold, so code 0 would pass and the calibration would stop acting.
+     - Serious
+     - The delay line is one starved node whose load the code switches in equal units (1, 2 and 4 a code bit) plus one fixed unit: t0 is 0.881 ns and the step 0.201 to 0.224 ns at ss_cold, drawn and extracted.
+     - Row ``delay_t0`` of ``signoff/delay_line.toml`` (0.75 to 1.0 ns at ss_cold) and the step rows; rows ``cal_acts`` and ``model_first_pass`` at ss_cold, where the first pass is 2 on the read path and in the model; project row ``access_budget``.
+   * - V3
+     - The plan expected CI time from a compact periphery that the extraction does not cost.
+     - Serious
+     - A schematic and an extracted macro run were timed side by side, and the tolerance levers measured against a tight run (``doc/simulation_time.md``). The leaf extractions stay the macro's netlist in CI.
+     - ``doc/simulation_time.md``; ``ci_cpu`` in ``signoff/pending`` while CI is over 200 CPU-minutes or 35 minutes.
+   * - V4
+     - Drawing a block disarms the planted circuit faults: a schematic-only patch moves LVS alone, and the old replica patch edited a line that the new replica deletes.
+     - Serious
+     - The replica slip is one patch to both the replica's schematic and the layout script (a fifth reference cell, one dummy gate fewer), so LVS still matches and the extraction carries it. The data column's layout fault keeps flipping odd rows' bitlines in the script.
+     - Fault ``replica_reference``, which must fail row ``model_replica_vmax_slow``; fault ``layout_bitlines`` of ``signoff/data_column.toml``, which must fail lvs.
+   * - V6
+     - A replica abutting the array would join RWL0 to RWL15 to RRWL, because the lanes run from cell edge to cell edge.
+     - Minor
+     - The replica's lanes, rails and wells stop short of its left edge, which faces the array, and a 1.80 um spacer holds the dummy gates (``doc/layout.md``).
+     - LVS of ``signoff/replica_column.toml``, which matches only with every RWL lane on VSS or RRWL. The abutment itself is extracted only once the macro is assembled.

@@ -44,3 +44,31 @@ def test_margin_sign_follows_the_limit_side():
 def test_point_folder_of_a_sample():
     folder = make_datasheet.point_folder("spec/hold_snm", "ff_hot va=0.9 sample 13")
     assert folder == os.path.join("spec/hold_snm", "ff_hot_va_0.9_sample_13")
+
+
+SAMPLE_ROWS = [{"name": "read_slack", "min": 0},
+               {"name": "read_slack_mismatch", "min": 0, "samples": 3},
+               {"name": "first_pass_mismatch", "max": 4, "samples": 3}]
+
+
+def test_sample_statistics_move_toward_the_limit():
+    values = make_datasheet.read_values(os.path.join(CASES, "datasheet_samples", "values.csv"))
+    statistics = {(row["name"], point): (mean, sigma, edge)
+                  for row, point, mean, sigma, edge in make_datasheet.sample_statistics(SAMPLE_ROWS, values)}
+    assert set(statistics) == {("read_slack_mismatch", "ss_cold va=0.9"), ("read_slack_mismatch", "sf_cold va=0.9"),
+                               ("first_pass_mismatch", "ss_cold va=0.9")}
+    assert statistics[("read_slack_mismatch", "ss_cold va=0.9")] == pytest.approx((2.0, 1.0, -2.5))
+    mean, sigma, edge = statistics[("read_slack_mismatch", "sf_cold va=0.9")]
+    assert mean == pytest.approx(0.6) and sigma == pytest.approx(0.1 * 3 ** 0.5)
+    assert edge == pytest.approx(0.6 - 4.5 * sigma)
+    assert statistics[("first_pass_mismatch", "ss_cold va=0.9")] == pytest.approx((3.0, 1.0, 7.5))
+
+
+def test_sample_statistics_need_every_sample():
+    values = make_datasheet.read_values(os.path.join(CASES, "datasheet_samples", "values.csv"))
+    with pytest.raises(MeasurementError):
+        make_datasheet.sample_statistics([{"name": "read_slack_mismatch", "min": 0, "samples": 30}], values)
+    with pytest.raises(MeasurementError):
+        make_datasheet.sample_statistics([{"name": "wwl_margin", "min": 150, "samples": 3}], values)
+    with pytest.raises(MeasurementError):
+        make_datasheet.sample_statistics([{"name": "read_slack", "min": 0, "samples": 1}], values)

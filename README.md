@@ -22,20 +22,22 @@ Every block is a SPICE subcircuit on sg13_lv MOS in `cells/`, the calibration lo
  RST_N ─►│cal_ctrl │   CODE_L ───►│ delay_line ├◄──┤ RRWL
  READY ◄─┤ (SV)    │              │ 3-bit      ├─ SAE ─► control, replica
          └──▲──────┘              └────────────┘   ▼
-            │ RQ                            replica_column
+            │ RQ                            replica_column (7/4)
             └───────────────────────────────────────┘
 ```
+
+Drawn and extracted: data_column, replica_column and delay_line (`doc/layout.md`). The row decoder, its level shifters and the control are schematics.
 
 | Block | File | Devices |
 |---|---|---|
 | 8T bitcell | `cells/bitcell8t.sp` | 8 |
-| Data column: 16 cells, precharge, skewed-inverter sense, capture flop, write driver | `cells/data_column.sp` | 166 |
-| Replica column: reference cell with a long read driver, 15 dummies, sense and flop | `cells/replica_column.sp` | 154 |
+| Data column, drawn: 16 cells, precharge, skewed-inverter sense, capture flop, write driver | `cells/data_column.sp`, `layout/data_column.py` | 166 |
+| Replica column, drawn: 7 bitlines of 16 data cells, 4 of them reference cells on RRWL (ratio 7/4), 12 dummy read gates, 7 precharge and sense inverters, flop | `cells/replica_column.sp`, `layout/data_column.py` | 958 |
 | Level shifter and WWL driver | `cells/level_shifter.sp` | 6 |
 | Row decoder with 16 shifters and the dummy row | `cells/row_decoder.sp` (generated) | 364 |
-| Delay line, seven stages starved in groups of 1, 2 and 4 | `cells/delay_line.sp` | 54 |
+| Delay line, drawn: one starved node, seven switched capacitor units (1, 2 and 4 a code bit) and one fixed unit | `cells/delay_line.sp`, `layout/delay_line.py` | 34 |
 | Control: 27 input latches, phases, write end | `cells/control.sp` | 364 |
-| Top level with wire estimates | `cells/sinew_boost.sp` (generated) | 3,592 in all |
+| Top level with wire estimates | `cells/sinew_boost.sp` (generated) | 4,376 in all |
 | Calibration state machine | `rtl/cal_ctrl.sv` | Icarus through d_cosim |
 
 `cells/row_decoder.sp`, `cells/sinew_boost.sp`, `benches/standby.sp` and the two stimulus files are typed out by the scripts in `scripts/`, which `make` reruns. Edit the script, not its output.
@@ -123,12 +125,15 @@ While Vmax is up and Va is down, a weak pmos in each level shifter holds its wri
 
 ## Model and logic
 
-The real-number model (`model/sinew_boost_model.sv`) follows the read path as equations. A bitline starts to fall at its peak, t_peak after its wordline's mid-point and a kick above Va, and falls to its sense trip point in C (Va + kick - V_trip) / I; SAE fires t0 + code x step after the wordline, a calibration read passes when SAE comes after the replica bitline's trip point plus the capture setup, and access is the wordline delay, the SAE delay and the flop's clock to output added up. The model bench (`sinew/model_bench.py`) takes every parameter from short block simulations of this corner's netlists, the extracted data column among them, runs the model with cal_ctrl in Icarus, and compares it with a transistor read path from the clock edge on the reduced deck, calibrated by cal_ctrl through d_cosim as the macro is.
+The real-number model (`model/sinew_boost_model.sv`) follows the read path as equations. A bitline starts to fall t_start after its wordline's mid-point, where the steady part of its fall meets its peak a kick above Va, and falls to its sense trip point in C (Va + kick - V_trip) / I, with I the mean current of its cell over the discharge on the decoder's own wordline edge; the replica's bitline carries the load of seven bitlines and is discharged by k = 4 reference cells, so its I is k times the reference current; SAE fires t0 + code x step after the wordline, a calibration read passes when SAE comes after the replica bitline's trip point plus the capture setup, and access is the wordline delay, the SAE delay and the flop's clock to output added up. The model bench (`sinew/model_bench.py`) takes every parameter from short block simulations of this corner's netlists, the extracted data column, replica column and delay line among them, runs the model with cal_ctrl in Icarus, and compares it with a transistor read path from the clock edge on the reduced deck, calibrated by cal_ctrl through d_cosim as the macro is.
 
 | Figure | From |
 |---|---|
-| Access, ready cycles, reads, current, standby, read slack, mode changes | transistors with the extracted data column |
-| Write margin, hold SNM, delay line, CLK to WWL, input timing | transistor schematics |
+| Access, ready cycles, reads, current, read slack, mode changes | transistors with the extracted data column, replica column and delay line, the row decoder and the control as schematics |
+| Standby | transistors with the extracted data column (array only) |
+| Delay line | transistors with the extracted delay line |
+| Write margin, hold SNM, CLK to WWL, input timing | transistor schematics |
+| `column_read`, `replica_read`, `delay_t0` (each block's own configuration) | the block's extraction alone |
 | `model.access_model_ns`, the model's first passing code, replica time and replica-to-data ratio | the model, with parameters from this corner's block simulations |
 | `model.access_ns`, `model.access_mid_ns`, `model.replica_ns`, `model.cal_code` | transistors, in the model bench |
 | `logic.failures`, `reset.unknown_outputs` | cal_ctrl RTL in Icarus |
@@ -148,7 +153,7 @@ and the tests and sign-off (set-up included) with
 
     make test
 
-`make sim` runs power-up, reset, calibration, a checkerboard and its inverse written to all 16 words and read back, at 50 MHz. CORNER takes tt, ss, ff, sf or fs, and TEMP and VA override the corner's values. `make margins` runs hold SNM, write-wordline margin and leakage with the fixed-seed mismatch run, and the read-path mismatch run at ss_cold and sf_cold. `make layout lvs` draws the data column, extracts it and runs its DRC and LVS (`doc/layout.md`), and `make layout-plot` redraws its picture. `make crossings` runs the short benches at the crossings of the operating range (`doc/crossings.md`), outside CI. `make test` builds the RTL, the generated netlists and the column's layout, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`make sim` runs power-up, reset, calibration, a checkerboard and its inverse written to all 16 words and read back, at 50 MHz. CORNER takes tt, ss, ff, sf or fs, and TEMP and VA override the corner's values. `make margins` runs hold SNM, write-wordline margin and leakage with the fixed-seed mismatch run, and the read-path mismatch run at ss_cold and sf_cold. `make layout lvs` draws the data column, the replica column and the delay line, extracts them and runs their DRC and LVS (`doc/layout.md`), and `make layout-plot` redraws their picture. `make crossings` runs the short benches at the crossings of the operating range (`doc/crossings.md`), outside CI. `make test` builds the RTL, the generated netlists and the drawn blocks' layouts, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 `make model-check` runs the model bench at the five corners and at Va = Vmax (ss_cold at 1.14 V, ff_hot at 1.26 V), and `make model-sweep` runs it at tt for Va 0.9 to 1.2 V. `make datasheet RUN_NAME="..." SWEEP_NAME="..."` builds `doc/datasheet.md` and its plots from a sign-off run (`RUN`, default `build/signoff`) and the sweep. RUN_NAME and SWEEP_NAME must name those runs, because the datasheet quotes them.
 

@@ -106,6 +106,60 @@ The fifth attempt meets `model_replica` at all seven points, 4.6 to 8.3% short. 
 
 With the replica's wider read driver (clean-clone CI of 2026-12-25 at commit 4ca10e7), the same comparison gives a first pass one code above cal_ctrl's at sf_cold, fs_hot and ss_cold at 1.14 V, and the same one at tt, ss_cold, ff_hot and ff_hot at 1.26 V. The fifth model lands on cal_ctrl's code at six of the seven points and misses at sf_cold alone (+1, on the bisection's code), and its replica time is 6.0 to 9.98% short (9.98% at ss_cold).
 
+### The missing term, and a sixth attempt
+
+The bias of 6.0 to 9.98% came from the wordline, not the bitline. RRWL is driven by the row decoder's last stage into sixteen read gates and its wire, and it is still rising for much of the discharge. The model read the reference current from a port deck with the wordline settled, so its current overstated the mean current over the discharge by about 4 to 5%, and it started the discharge at the bitline's peak, while the read stack keeps accelerating as the wordline rises. Two smaller parts went with it: the sixteen open read ports on RRWL coupled a 108 to 147 mV kick onto RRBL and slowed its start (the drawn replica keeps twelve of those gates on grounded dummies, so its kick is 12 to 17 mV), and the capture setup depends on the bitline's slope at the trip point.
+
+The sixth attempt, made on the drawn 7/4 replica, takes each bitline's current as the mean current over its own discharge, integrated from the held-bitline current of the port deck until C x dV is carried, starts the discharge where the steady ramp through the 30% and 80% crossings of the kick deck meets the peak, and takes the capture setup from the same replica_sense bisection as the replica time. The bisection's decks drive SAE from a delay line at code 0 whose input edge is moved, so SAE has the edge and the load of the calibration's SAE, and the block decks drive RRWL and RWL5 through the row decoder's own last two stages. `signoff sim signoff/sinew_boost.toml model` of 2026-12-25 at the seven points gave:
+
+| Point | Replica time, transistors (ns) | Error of the model | Ratio | First pass: model, bisection, cal_ctrl |
+|---|---|---|---|---|
+| tt | 0.8300 | 2.1% | 1.560 | 1, 1, 1 |
+| ss_cold | 1.3469 | 2.2% | 1.592 | 2, 2, 2 |
+| ff_hot | 0.5208 | 1.5% | 1.556 | 0, 0, 0 |
+| sf_cold | 0.9363 | 1.8% | 1.626 | 1, 1, 2 |
+| fs_hot | 0.7467 | 2.2% | 1.513 | 0, 0, 1 |
+| ss_cold, Va 1.14 V | 0.5255 | 2.4% | 1.531 | 0, 0, 1 |
+| ff_hot, Va 1.26 V | 0.2388 | 0.6% | 1.518 | 0, 0, 0 |
+
+The bisection column is the first code whose delay in the model bench's delay-line deck exceeds the transistors' bisected replica time. The model's replica time is 0.6 to 2.4% short, against 6.0 to 9.98% before, and the model lands on the bisection's code at all seven points.
+
+On the way, two differences between the bisection and cal_ctrl's calibration were found. First, the bisection judged each capture 1.4 ns after SAE, where the flop near the edge still sat half-way: at ss_cold two trials that read 0.455 and 0.566 V then fell back to 0 V by 11.5 ns. It now judges 5 ns after SAE, which moved the bisected replica time at ss_cold from 1.270 to 1.347 ns and its first pass from 1 to 2, cal_ctrl's code. Second, the bisection deck's flop starts with RQ high (its `.ic` on RQ alone does not hold the slave), while a calibration read follows a failed one with RQ low. Near the edge the master is only half-flipped when its clock closes, which keeps a 1 but does not overturn a 0: at sf_cold the bisection passes with SAE 0.938 ns after RRWL, while on the reduced deck a calibration read with SAE 0.991 ns after RRWL failed, with the sense output crossing mid-rail 1.14 ns after RRWL in both. A first SAE pulse before RRWL to load 0 was tried: at ss_cold a pulse with SAE high for about 0.8 ns did not load 0, and one long enough to do so (1.1 ns) ran into the earliest trials' SAE before the wordline at 2 ns, so it was taken out. cal_ctrl on the reduced read path therefore still passes one code higher at sf_cold, fs_hot and ss_cold with Va 1.14 V, and `model_code` stays pending. The next attempt is to move the bisection deck's wordline later, so that a whole failing read comes first.
+
+A rerun of the reduced read-path deck at ss_cold with PRE_N and RRBL saved ruled out the precharge as the cause: PRE_N is at 90% of Va 0.51 to 0.70 ns before RRWL's mid-point in every read. The code delays of the reduced deck and of the delay-line deck differ by 19 ps at ss_cold (1.284 against 1.303 ns at code 1), less than the gap at sf_cold.
+
 ## Data capture flop samples late on the drawn column
 
 While the model's setup time was measured, the drawn column's capture flop still took the sense output 0.56 ns after the SAE_D edge at tt, and at ss_cold it still captured with SAE_D 1 ns ahead of the bitline's trip, so no setup could be bracketed there. The flop's internal clock phases ride on the 20 fF clock lines of the drawn periphery and open the master late. The model's setup time is therefore measured on the replica's flop, which is a schematic. This is the same cause as the slower read above, whose three changes to the flop's clocking have since shortened SAE to DOUT from 2.35 to 1.27 ns at ss_cold. The setup was not measured again on the drawn column.
+
+## Column read over its 0.9 ns with the compact periphery alone
+
+The compact periphery (devices side by side in the 4.40 um pitch, shared diffusion, short tracks) took the drawn RBL's wiring from 10.09 to 9.02 fF and the flop's clock lines from 16.41 and 13.36 fF to 7.64 and 6.31 fF, but with the 0.30 um read port column_read still measured 0.936 ns at ss_cold, over the 0.9 ns that the drawn column's row now holds. Most of RBL's load is the sixteen read ports' junctions and the sense gates, which the periphery does not change. The read port of every cell (both its devices) went from 0.30 to 0.40 um, drawn with the read strip widened downward and the read driver's gate poly lengthened to match; column_read then measured 0.792 ns at ss_cold in `signoff run signoff/data_column.toml`. The cell's height did not change. The RWL gate loads of the benches that leave columns out were set to the new width.
+
+## Vias of two nets merged by the extraction
+
+In the compact write driver, the via stacks of WBL and VSS first stood 0.22 um apart. Magic's extraction joined the two vias into one contact area, so LVS found WBL shorted to VSS although the drawn shapes were apart. The stacks are now offset in height, which the layout script says where it draws them.
+
+## Replica ratio too low at Va = Vmax with three cells on two bitlines
+
+The first replica built from data cells had k = 2 reference cells and n = 3 bitlines (3/2). Its model ratio came out at 1.45 to 1.50 at ss_cold with the replica as a schematic, at the bottom of the 1.45 to 1.9 window, and below 1.45 at Va = Vmax. The ratio went to 5/3, and then to 7/4 (below).
+
+## Read slack spread from a first pass on a code edge
+
+With the 5/3 replica, the 30 mismatch samples of `signoff sim signoff/sinew_boost.toml read_path --corner ss_cold` split their first pass between codes 1 and 2, and the read slack had a mean of 0.547 ns and a standard deviation of 0.126 ns, so its mean less 4.5 sigma was -0.019 ns. The read slack jumps by a whole step (0.21 ns at ss_cold) with the kept code, so a replica whose capture sits near a code edge doubles the spread. Two changes were run side by side on 2026-12-25, each at ss_cold over the same 30 seeds: the five sense inverters on RRBL joined into one at their outputs, with the replica as a schematic and its extracted wire as one capacitor, gave a standard deviation of 0.115 against 0.109 ns for the same deck without the join over the first 14 to 16 samples, so the sense offset is not what spreads the slack, and the run was stopped. The drawn 7/4 and 9/5 replicas gave means of 0.628 and 0.612 ns and standard deviations of 0.090 and 0.097 ns (23 and 13 samples when stopped), with 20 of 23 samples on code 2 at 7/4. 7/4 was taken, the smaller of the two.
+
+## Delay line step of 0.16 ns
+
+With 1.80 um wide capacitor units the step fell to about 0.16 ns at ss_cold. The read-path mismatch samples then showed a larger spread of the read slack than with the 2.40 um units, because the kept code is the first pass plus one step, so the guard shrinks with the step while the replica's spread does not. The 2.40 um units were kept.
+
+## Delay line with floating plates
+
+In a first cut of the single-node delay line, a unit whose code bit was off left its plate floating. The plate followed X down until its junctions clamped it, and then loaded X at the hot corners, so the steps were no longer equal. Each plate is now tied to X through a transmission gate when its bit is off, so the unit carries no charge, and grounded by a switch when it is on.
+
+## Delay line drawn one device a row
+
+The first drawing of the rebuilt delay line placed one device a row, as the first data column did. Its long tracks on X put t0 at 1.43 ns at ss_cold on the extraction, above the replica's capture. The line was redrawn with the nmos and pmos on two baselines and the seven capacitor units side by side on one X bus, 18.85 by 8.04 um, with t0 of about 0.67 ns before the fixed unit and 0.88 ns with it.
+
+## Delay line with three weighted stages
+
+A rebuild with three starved stages whose delays weigh 1, 2 and 4 steps was tried first and not kept, and its figures were not recorded. With three stages in the path, each adds its own intrinsic delay to t0 and its own mismatch to the codes that use it. The line now has one starved node whose load the code switches in equal units, so the steps are equal by construction and one stage's delay stands in t0.

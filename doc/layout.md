@@ -1,33 +1,31 @@
-# Data column layout
+# Read path layout
 
-The data column of cells/data_column.sp is drawn by layout/data_column.py, a short klayout.db script that writes build/layout/data_column.gds with the top cell data_column. The column is one bit wide, 4.40 um, so sixteen columns abut side by side. It holds sixteen bitcell8t cells and, under them, the RBL precharge, the skewed sense inverter, the capture flop and the write driver. Every device is drawn with plain shapes on the kit's layers, at exactly the w and l of the schematic, as thin-oxide sg13_lv_nmos and sg13_lv_pmos.
+Three blocks of the read path are drawn: the data column and the replica column by layout/data_column.py, and the delay line by layout/delay_line.py. Each is a short klayout.db script that writes one GDS file under build/layout with the block's name as its top cell. Every device is drawn with plain shapes on the kit's layers, at exactly the w and l of the schematic, as thin-oxide sg13_lv_nmos and sg13_lv_pmos. The row decoder, the level shifters and the control are still schematics.
 
-![The drawn column, turned 90 degrees, with the array on the left and the periphery on the right](layout.png)
+![Four data columns abutted, the replica column to their right, and the delay line under the replica, upright and to one scale](layout.png)
 
-The picture is drawn from the GDS by scripts/plot_layout.py (`make layout-plot`) with the kit's layer colours.
+The picture is drawn from the GDS files by scripts/plot_layout.py (`make layout-plot`) with the kit's layer colours, at 20 pixels a micrometre. It places the blocks as they face each other in the macro, with 3 um between them; the real macro abuts them (below). The cells are the repeated rows at the top of each column, the periphery the irregular part under them, and the replica's dummy read gates the comb on its left edge.
 
-## Floor plan
+## Data column
 
-The origin is the lower left corner of the column.
+The column is one bit wide, 4.40 um, so sixteen columns abut side by side, and 66.60 um tall. It holds sixteen bitcell8t cells and, under them, the RBL precharge, the skewed sense inverter, the capture flop and the write driver. The origin is the lower left corner.
 
 | Region | Height (um) | Contents |
 |---|---|---|
-| Array | 72.92 to 120.60 | 16 cells at a pitch of 2.98 um, rows 2k and 2k+1 mirrored about the VAA rail between them |
-| Read periphery | 62.4 to 72.9 | sense pmos and nmos stack, precharge |
-| Flop | 18.1 to 62.4 | master inverters, transfer gates and clock inverters, slave, output inverter, DIN inverter |
-| Write driver | 0 to 18.1 | pull-ups on VAA and the two pull-down stacks |
+| Array | 18.92 to 66.60 | 16 cells at a pitch of 2.98 um, rows 2k and 2k+1 mirrored about the VAA rail between them |
+| Pull-ups and precharge | 17.6 to 18.9 | one p row on VAA: precharge, the write driver's four pull-ups |
+| Write pull-downs | 15.9 to 17.0 | one n row: the two WR_EN stacks and the DIN pull-downs |
+| Sense and master latch | 10.3 to 14.7 | a p row on VA over an n row, sense inverter beside the master's transfer gates and inverters |
+| Clock and output | 6.8 to 9.8 | the flop's two clock inverters, the output inverter and the DIN inverter |
+| Slave latch | 0 to 6.3 | a p row over an n row, VA and VSS rails with their ties |
 
-A cell stacks, from its VSS rail upward, the RWL and WWL lanes, the n strips, the cross-coupling gap and the long pull-ups in the well. The n strip of the core holds both access devices and both pull-downs. The read port is a second n strip beside it at the left, whose read driver gate takes Q from the cross-coupling gap. The rows of a pair share their VAA rail, their well and the well tie, and each pair shares its VSS rail and substrate tie with the next pair. Diffusion contacts are not shared between rows.
+A cell stacks, from its VSS rail upward, the RWL and WWL lanes, the n strips, the cross-coupling gap and the long pull-ups in the well. The n strip of the core holds both access devices and both pull-downs. The read port is a second n strip beside it at the left, 0.40 um wide, whose read driver gate takes Q from the cross-coupling gap. The rows of a pair share their VAA rail, their well and the well tie, and each pair shares its VSS rail and substrate tie with the next pair.
 
-The periphery is drawn one device to a row. Each device is a horizontal strip whose three terminals run right on their own Metal1 lanes to vertical tracks at x = 1.38 + 0.41 k um (k = 0 to 6) on Metal2 or Metal3. RBL has an inner track at x = 0.95 on Metal4 over the devices, so its gate stubs stay short. Supply terminals on the left are joined by a Metal1 spine instead. Below the read periphery, SLAVE_F of the flop uses the inner track on Metal2.
+The periphery places its devices side by side in the pitch, two rows of a band facing each other across one channel of gate contacts, with diffusion shared wherever two devices meet on one net. Each track runs only between the devices it joins. This took the periphery from 72.9 um, drawn one device a row, to 18.9 um.
 
-The flop's clock inverters and the eight transfer gates that CLK_B and CLK_D drive are placed in one run of rows, with the master and slave inverters outside it. This keeps the clock tracks about 22 and 19 um long. Spread over the flop, they were 28 and 38 um long and carried 18.6 and 21.7 fF, which delayed the capture by about 0.36 ns at ss_cold.
+### Lines and layers
 
-The script checks that no two nets share a track over the same height, and stops if they do.
-
-## Lines and layers
-
-| Net | Layer | Direction | Position in the array (um) |
+| Net | Layer | Direction | Position (um) |
 |---|---|---|---|
 | WWL0 to WWL15 | Metal2 | horizontal, 0 to 4.40 | one lane a row |
 | RWL0 to RWL15 | Metal2 | horizontal, 0 to 4.40 | one lane a row |
@@ -36,87 +34,93 @@ The script checks that no two nets share a track over the same height, and stops
 | WBLB | Metal3 | vertical | x = 3.43 |
 | VSS | Metal1 rails, Metal3, Metal4 shield | rails horizontal, lines vertical | rails at every pair edge, Metal3 and the shield at x = 1.79 |
 | VAA | Metal1 rails, Metal3 | rails horizontal, line vertical | rails between the rows of a pair, Metal3 at x = 2.61 |
-| VA | Metal3 | vertical | periphery track at x = 3.84 |
+| VA | Metal3 | vertical | periphery track at x = 3.97 |
+| CLK_D, CLK_B of the flop | Metal3 | vertical | x = 0.97 and 1.38, under the array |
 
-The wordlines reach both column edges, so they continue into the next column when columns abut. Under the array the vertical lines step onto their periphery tracks.
+The wordlines reach both column edges, so they continue into the next column when columns abut. Every port carries a label with its schematic name on metal in the top cell; internal nets have none. The extracted netlist keeps the schematic's names (q0 to q15, sense, xflop_master and the like), so a bench can probe v(xcolumn.q5) on the extracted column as on the schematic.
 
-Every port carries a label with its schematic name on metal in the top cell. The internal nets have no labels. The extracted netlist keeps the schematic's names (q0 to q15, qb0 to qb15, sense, sense_n, xflop_master and the like), so a bench can probe v(xcolumn.q5) and v(xcolumn.sense) on the extracted column as on the schematic.
+### RBL shielding
 
-## RBL shielding
+The skewed sense trips only about 0.4 V below the precharge level, so RBL must not face the RBL of the next column. RBL runs alone on Metal4 over the array, at the left of the column, and a VSS shield on Metal4 lies over the VSS line at x = 1.79, tied to it at every VSS rail, so between the RBLs of two neighbouring columns there is always a VSS line.
 
-The skewed sense trips only about 0.4 V below the precharge level, so RBL must not face the RBL of the next column. RBL runs alone on Metal4 over the array, at the left of the column. A VSS shield on Metal4 lies over the VSS line at x = 1.79, tied to it at every VSS rail, so between the RBLs of two neighbouring columns there is always a VSS line. Its via stack climbs into the gap above the n strip, away from the wordline lanes, to keep the coupling to WWL low.
+### Wells and ties
 
-## Wells and ties
+VA and VAA are separate nets in separate wells. The array wells and the wells of the precharge and of the write pull-ups are on VAA; the sense pmos and the flop sit in wells on VA, at least 1.8 um of p-well (NW.b1) from a VAA well. Every VSS rail of the array carries a substrate tie and every VAA rail a well tie. In the periphery every well has a well tie, and the VSS rails between the bands carry substrate ties, which keeps every N+ area inside the 20 um of LU.b.
 
-VA and VAA are separate nets in separate wells. The array wells and the wells of the precharge and of the write pull-ups are on VAA. The sense pmos, the flop and the DIN inverter sit in wells on VA. The kit's NW.b1 rule keeps at least 1.8 um of p-well between a VA well and a VAA well.
+## Replica column
 
-Every VSS rail of the array carries a substrate tie and every VAA rail a well tie, both at x = 0.35 to 1.05. In the periphery every well has a well tie row, and substrate tie rows among the n rows keep every N+ area within about 14 um of a tie, inside the 20 um of LU.b.
+The replica is drawn by the same script, from the same cell function and the same periphery functions as the data column, so its cells and its read port are the data cells' own. It is seven bitlines of sixteen cells (n = 7), 32.60 x 67.01 um:
+
+- Bitline 0 holds 1 in every cell: its write wordlines are tied to VA and its WBL and WBLB to VA and VSS below the array. Its rows 0 to 3 are the reference cells (k = 4), whose read wordline lanes join RRWL.
+- Bitlines 1 to 6 hold 0 in every cell, as unselected data cells, with WBL and WBLB tied the other way.
+- Every other cell's RWL lane is tied to VSS inside its own cell, so only the four reference gates rise with RRWL.
+- The seven RBLs join above the array on Metal4 into RRBL. Each bitline keeps its own precharge device and its own sense inverter under it, so RRBL carries seven bitlines' cells, wire, precharge and sense gates. The capture flop (replica_column_flop, smaller than the data flop) sits under bitline 0 alone, driven by bitline 0's sense inverter.
+- A spacer 1.80 um wide on the left holds twelve dummy read gates, 0.40/0.13 um like a read port, with drain and source on VSS and their gates on one poly comb from RRWL, so RRWL carries the gate load of sixteen read ports, as a data RWL does.
+
+The replica's wordline lanes, its VA rails and its wells stop short of the spacer's left edge, and the dummy gates' comb starts 0.27 um inside it, so no lane reaches the edge that abuts the data array. Abutted to column 15, RWL0 to RWL15 therefore do not join RRWL (case V6 of the design review). LVS of the replica alone shows that its RWL lanes are on VSS or RRWL and nowhere else; the abutted pair is not extracted, because the macro is not assembled yet.
+
+The ratio n/k = 7/4 sets how much slower RRBL falls than a data RBL. Why 7/4 and not 5/3 is in the design failures document (read slack spread from a first pass on a code edge).
+
+## Delay line
+
+The delay line is 18.85 x 8.04 um. Its logic (the three code inverters, the plate switches and ties, the reset and evaluate devices, the starving nmos, the detector and the output gate) stands on two baselines, the nmos on one and the pmos on the other, with every gate contact in the row between them, as standard cells do. Under it, eight identical pmos capacitor units of 2.40/0.90 um stand side by side on one diffusion bus, which is the timing node X. The units are the plates of CODE0 (one unit), CODE1 (two), CODE2 (four) and one fixed unit whose plate is on VSS. Each plate group runs up to its switch on Metal3.
+
+Equal units on one bus make the steps equal by construction: a step is one unit's charge over the starving current. The path from IN to OUT holds one starved stage, the detector and the output gate, so t0 holds one starved delay with the fixed unit's charge, and the two gates after it. The extraction holds five more devices than the schematic because some of the wider devices (the evaluate nmos, the reset pmos, the detector pmos and a plate switch among them) are drawn as two fingers; LVS joins them.
 
 ## Building and checking
-
-You build and check the column with:
 
 ```
 make layout lvs
 ```
 
-The layout target runs the script with $PYTHON_EXE, which must hold the klayout module. The lvs target then runs `signoff extract signoff/data_column.toml data_column`, which writes build/extracted/data_column.spice, and `signoff run signoff/data_column.toml --only drc,lvs,pex`. The script takes under a second, the extraction about 2 s and the DRC about 11 s (three kit decks, one thread each). A whole `signoff run signoff/data_column.toml` takes about 15 s.
+The layout target runs both scripts with $PYTHON_EXE, which must hold the klayout module, in under a second. The lvs target then extracts each block with `signoff extract` and runs `signoff run signoff/BLOCK.toml --only drc,lvs,pex` for data_column, replica_column and delay_line. Each block's whole `signoff run` takes under a minute.
 
-The specification asks for an own script measuring LU.b and the wide-metal spacing. Signoff's DRC runs the kit's own deck, which holds both rules, so the project does not repeat that check.
+Signoff's DRC runs the kit's own deck, which holds LU.b and the wide-metal spacing, so the project does not repeat those checks.
 
 ## Results
 
-These figures come from the clean-clone `.ci/run` of 2026-12-25 at commit 90082bc. DRC, LVS, the area and the fault come from its `signoff run signoff/data_column.toml`, which ended SIGNOFF PASS. The capacitances come from the extracted netlist of that run (build/signoff/data_column/netlists/data_column.spice), each the sum of every extracted capacitor on the net.
+These figures come from `signoff run signoff/data_column.toml`, `signoff/replica_column.toml` and `signoff/delay_line.toml` of 2026-12-25 on the design of this document, each of which ended SIGNOFF PASS. The capacitances come from the extracted netlists of those runs (build/signoff/BLOCK/netlists/BLOCK.spice), each the sum of every extracted capacitor on the net.
 
-| Item | Result |
-|---|---|
-| DRC, kit deck with the extra rules, density and antennas not run | 0 errors |
-| LVS | match |
-| Size | 4.40 x 120.79 um |
-| Area | 531.45 um2 |
-| Planted fault layout_bitlines | caught by lvs |
+| Block | Size (um) | Area (um2) | Devices extracted (in the schematic) | DRC | LVS | Row on the block alone, ss_cold |
+|---|---|---|---|---|---|---|
+| data_column | 4.40 x 66.60 | 293.04 | 166 (166) | 0 errors | match | column_read 0.792 ns, at most 0.9 |
+| replica_column | 32.60 x 67.01 | 2184.53 | 958 (958) | 0 errors | match | replica_read 1.314 ns, at most 1.8 |
+| delay_line | 18.85 x 8.04 | 151.55 | 39 (34) | 0 errors | match | delay_t0 0.883 ns, 0.75 to 1.0 |
 
-| Net | Extracted capacitance (fF) |
-|---|---|
-| RBL | 10.09 |
-| WBL | 38.32 |
-| WBLB | 30.52 |
-| Each WWLn across the column | 1.90 (WWL0 1.91) |
-| Each RWLn across the column | 1.81 (RWL0 1.73, RWL15 1.71) |
-| SENSE | 4.82 |
-| DOUT | 2.11 |
-| CLK_B, CLK_D of the flop | 16.41, 13.36 |
+| Net | Extracted capacitance (fF) | Before the compact redraw |
+|---|---|---|
+| RBL | 9.03 | 10.09 |
+| WBL | 21.40 | 38.32 |
+| WBLB | 12.47 | 30.52 |
+| Each WWLn across a column | 1.90 | 1.90 |
+| Each RWLn across a column | 1.80 (RWL0 1.74, RWL15 1.70) | 1.81 |
+| SENSE | 0.62 | 4.82 |
+| DOUT | 0.95 | 2.11 |
+| CLK_B, CLK_D of the flop | 7.64, 6.31 | 16.41, 13.36 |
+| RRBL (replica) | 70.0 | not drawn |
+| RRWL within the replica | 8.94 | not drawn |
+| X (delay line) | 9.05 | not drawn |
 
-The column_read bench (benches/column_read.sp) raises RWL5 through a kit buffer on the extracted column, with row 5 holding 1, and the fifteen read gates and the wire (27 fF, below) of the other columns on RWL5. DOUT is loaded by a kit buffer and 5 fF. The bench prints rwl_to_sense_ns, from RWL5 at 50% to SENSE at 50%, and the project row column_read holds it to at most 1.2 ns at ss_cold. The first table came from `signoff sim signoff/data_column.toml column_read --corner CORNER` on the extracted column without mismatch, with 10 fF of wire on RWL5. With the 27 fF that the extraction gives, `signoff run signoff/data_column.toml` of 2026-12-24 measured 1.162 ns at ss_cold, and the clean-clone CI at commit 90082bc 1.1685 ns.
+The column_read bench (benches/column_read.sp) raises RWL5 through a kit buffer on the extracted column, with row 5 holding 1, and the fifteen read gates and the wire of the other columns on RWL5 (27.0 fF). It prints rwl_to_sense_ns, from RWL5 at 50% to SENSE at 50%. The replica_read bench (benches/replica_read.sp) raises RRWL the same way on the extracted replica, with the wire of RRWL across the data columns, and prints RRWL at 50% to the replica's sense output at 50%.
 
-| Corner | rwl_to_sense_ns, 10 fF on RWL5 |
-|---|---|
-| tt | 0.723 |
-| ss_cold | 1.152 |
-| ff_hot | 0.485 |
-| sf_cold | 0.837 |
-| fs_hot | 0.651 |
+## Wire loads outside the drawn blocks
 
-The schematic column alone gives 0.462 ns at ss_cold (the same command with --schematic), with no wire on RBL at all. The drawn RBL carries 10.1 fF of wiring, about 6 fF of it to VSS and the substrate, which more than doubles the bitline's capacitance.
-
-## Wire loads outside the column
-
-Every bench that instantiates data_column simulates the extracted column, which holds its own RBL, WBL and WBLB and its part of every WWL and RWL. The lines that no drawn block holds get plain capacitors, whose values scripts/make_top.py sets from the extraction above and writes into cells/sinew_boost.sp, benches/standby.sp and benches/wire_loads.inc.
+Every bench that instantiates a drawn block simulates its extraction, which holds its own bitlines and its part of every wordline. The replica's RRBL and RRWL within it are now in its extraction, so the former RRBL estimate (10.6 fF) is gone. The lines that no drawn block holds get plain capacitors, which scripts/make_top.py sets from the extracted figures above and writes into cells/sinew_boost.sp, benches/standby.sp and benches/wire_loads.inc.
 
 | Line | Load | Where it comes from |
 |---|---|---|
-| Replica RRBL | 10.6 fF | the drawn RBL's wiring before the flop was regrouped (10.1 fF since), so that the replica bitline is loaded at least like a data bitline |
-| Replica RRWL | 28.8 fF | 16 columns of 1.8 fF, the wiring of a data RWL across the macro |
-| Dummy WWL (WWL_DONE) | 30.4 fF | 16 columns of 1.9 fF, the wiring of a data WWL across the macro |
+| RRWL across the data array | 28.8 fF | 16 columns of 1.8 fF, the extracted wiring of a data RWL across a column; the replica's own 8.94 fF is in its extraction |
+| Dummy WWL (WWL_DONE) | 30.4 fF | 16 columns of 1.9 fF, the extracted wiring of a data WWL across a column |
 | RWL of the 15 columns a bench leaves out | 27.0 fF | 15 columns of 1.8 fF (read_path and column_read) |
+| WWL of the 15 columns a bench leaves out | 28.5 fF | 15 columns of 1.9 fF |
 | WWL and RWL in the benches without columns | 30.4 and 28.8 fF | the same row figures (level_shifter and input_timing, in benches/row_loads.inc) |
 
-The replica column stays a schematic. Its devices carry the junction areas that the kit's subcircuits compute from w, while the extracted data column carries the drawn ones.
+## Planted faults
 
-## Planted fault
+tests/faults/layout_bitlines.patch makes the mirrored rows of the data column tap the opposite write bitlines, a slip in the script that flips odd rows. The [[fault]] entry in signoff/data_column.toml rebuilds the layout with `make layout` and must fail lvs, which it does.
 
-tests/faults/layout_bitlines.patch makes the mirrored rows tap the opposite write bitlines, a slip in the code that flips odd rows. Every odd cell then takes Q from WBLB and QB from WBL. The [[fault]] entry in signoff/data_column.toml rebuilds the layout with `make layout` and must fail lvs, which it does.
+tests/faults/replica_reference.patch adds a fifth reference cell, row 4 of bitline 0 on RRWL, to both the replica's schematic and the layout script, with one dummy gate fewer. LVS still matches, so the slip reaches the extraction, and the [[fault]] entry in signoff/sinew_boost.toml must fail the model bench's replica-time row at ss_cold and Va 1.14 V.
 
 ## Not done
 
-Mismatch was not simulated on the column alone; the read_path bench runs its mismatch samples on the extracted column. The replica column is not drawn.
+The blocks are not abutted into a macro, so the abutment of the replica to the array, and the lines between blocks, are not extracted; the macro's benches instantiate each drawn block's extraction beside the schematic blocks and the wire loads above. Mismatch was not simulated on the blocks alone; the read_path bench runs its mismatch samples on the extracted column, replica and delay line.

@@ -48,3 +48,38 @@ With the data column drawn, every whole-macro run simulates sixteen extracted co
 The second clean-clone run, at commit e54f6ae, gave the same worst figures in 55.6 minutes and 425 CPU-minutes (424 of them counted by `times` in `.ci/run`), with macro runs of 48.5 to 54.4 minutes. The whole CI is therefore over both its 200 CPU-minutes and its 35 minutes, and `ci_cpu` in `signoff/pending` says so. The path is now set by one macro run on the extracted column. The next steps are a periphery drawn with fewer long tracks, which would also drop most of the coupling capacitors, and the real-number model for the long records.
 
 The model bench, the logic and reset tests and the flow joined CI at commit 3773ecf. The model bench runs at seven points, and its reduced read path took 1.9 to 3.7 minutes of CPU at each. In that run the macro runs took 41.9 (ff_hot) to 46.9 minutes (ss_cold) of analysis time. With the capture flop regrouped (commit 1c979de), the clock tracks and their coupling shrank, and the macro runs took 33.2 to 36.9 minutes, so the whole CI fell to 44.8 minutes and 309 CPU-minutes. The run at commit a289171 failed (`doc/failures.md`) and its design was withdrawn for a time. The run at commit 1c7cdc2 had three other ngspice runs beside it, at nice 10 for its first 20 minutes and at nice 0 for its last 5, and the run at commit 90082bc had the four-point `make model-sweep` beside it, at nice 5 for its first 20 minutes, so their wall times are somewhat high. At commit 90082bc the macro runs took 32.4 (ff_hot) to 36.1 minutes (ss_cold) of analysis time and the model bench's read path 2.4 to 2.7 minutes a point. The run at commit c844609 had other single-thread read_path runs beside it, one at nice 19 from its 2nd minute and then up to seven at nice 10 from its 12th minute, and its macro runs took 30.6 (ff_hot) to 35.3 minutes (ss_cold). The run at commit 4ca10e7 had the four-point `make model-sweep` beside it at nice 5 for its first 20 minutes; its macro runs took 28.8 (ff_hot) to 33.0 minutes (ss_cold) and the model bench's read path 1.8 to 2.4 minutes a point. With the calibration one code lower at most corners, each read ends a step earlier, which may account for part of the shorter macro runs; that was not separated from the load of the machine. The CPU-minutes are the user and system time that `times` prints in `.ci/run`.
+
+## The drawn read path
+
+With the replica and the delay line drawn, a macro netlist holds 4,376 MOS devices on the schematic and 4,381 on the extractions (the delay line's wider devices are drawn as two fingers): 16 data columns of 166, the replica's 958 (seven bitlines of sixteen cells, their periphery and twelve dummy gates), the delay line's 34 or 39, and the row decoder and the control, 364 each. The extractions add 12,013 capacitors: 638 a data column, 1,727 in the replica and 78 in the delay line. The replica is now the largest block after the array, 896 of its devices in cells that only load RRBL.
+
+### Schematic and extraction side by side
+
+`signoff sim signoff/sinew_boost.toml macro --corner ss_cold -j 1`, once with `--schematic` and once without, were started together on 2026-12-25 at 16:25 on the 8-core machine with nothing else running, one ngspice thread each (KLU, gear, reltol 1e-3):
+
+| Netlist | MOS devices | Extracted capacitors | Newton iterations | Time points | Analysis time | Access at ss_cold |
+|---|---|---|---|---|---|---|
+| Schematic blocks | 4,376 | 0 | 72,238 | 18,744 | 46.2 min | 2.875 ns |
+| Extracted data columns, replica and delay line | 4,381 | 12,013 | 71,060 | 18,694 | 47.5 min | 3.502 ns |
+
+Both runs take about 38 to 40 ms an iteration, so the extraction's capacitors cost about 3% of a macro run, and the iterations are set by the circuit's events, not by its parasitics. The devices set the cost: the 3,592-device netlist of 2026-12-24 took 77,052 iterations in 34.6 minutes with KLU on a shared machine (about 27 ms an iteration), so an iteration now costs about 45% more; the 804 devices that the drawn replica adds (22% more devices, 896 of its 958 in cells) account for part of that, and the rest was not separated. A macro run at ss_cold now takes about 47 minutes on an idle core, so CI cannot end within 35 minutes while the five corners' macro runs stay on its path.
+
+### Levers measured on the active bench
+
+Each lever was run on the active bench (33 cycles, the whole macro netlist with the extracted blocks) at tt and Va 1.2 V, one ngspice thread each, on 2026-12-25 with other simulations on the machine, and compared with a tight run of the same deck at reltol 1e-4. The iteration and time-point counts do not depend on the machine's load; the analysis times do.
+
+| `.option` set | Access (ns) | Current (uA) | Newton iterations | Time points | Analysis time (s) |
+|---|---|---|---|---|---|
+| reltol 1e-4 (tight) | 1.077 | 78.31 | 45,734 | 13,535 | 2,030 |
+| reltol 1e-3, the configuration's | 1.077 | 78.26 | 23,067 | 6,521 | 1,090 |
+| reltol 1e-3, trtol 14 | 1.077 | 78.26 | 23,067 | 6,521 | 1,039 |
+| reltol 2e-3 | 1.069 | 78.23 | 18,811 | 5,337 | 819 |
+
+trtol changed nothing, to the iteration: the time step of these decks is not set by the truncation-error estimate that trtol scales. reltol 2e-3 keeps access within 0.8% and current within 0.1% of the tight run with 18% fewer iterations, so the active bench now sets it (benches/active.sp). The macro bench keeps reltol 1e-3: its own tight run at ss_cold (about 80 minutes) was not made, and its access row is the binding one.
+
+### Levers left
+
+- reltol 2e-3 on the macro bench, worth about 18% of its iterations if it behaves as the active bench does, once a tight macro run at ss_cold shows its access within 1%.
+- Events per cycle: the macro bench's 81 cycles hold nothing that its rows do not read (see above); none were cut.
+- Devices outside the array: the replica's six hold-0 bitlines (672 devices) are pure load on RRBL. A replica whose extra load is drawn as the same junctions and wire without the cells' cross-coupled cores would save most of them, at the cost of a layout that no longer uses the data cell; not tried.
+- The model bench: its block decks now simulate the extracted replica, so a point took 13 to 15 minutes on a loaded machine on 2026-12-25 (wordline, delay-line and kick decks about 100 to 135 s each, and 12 to 13 bisection decks of about 20 s), against 2 to 3 minutes for its read path.
