@@ -44,7 +44,21 @@ Drawn and extracted: data_column, replica_column and delay_line (`doc/layout.md`
 
 ## Results
 
-The locked rows of the specification, with their worst figures over the corners and mismatch samples, from `build/signoff/sinew_boost/spec/table.md` of the clean-clone `.ci/run` of 2026-12-25 at commit 4ca10e7. There `signoff run` ended SIGNOFF OPEN on `signoff/sinew_boost.toml`, with only the pending model code row failing (at sf_cold), and SIGNOFF PASS on `signoff/data_column.toml`. "Extracted column" means that the bench simulates the drawn data column from its extraction (capacitance only) with every other block on its schematic. The project rows, the access before calibration and the plots are in the datasheet (`doc/datasheet.md`), built from the same run.
+### On the drawn read path
+
+With the data column redrawn compact, the replica built from data cells and drawn, and the delay line rebuilt and drawn, these runs of 2026-12-25 give the binding figures; each names its command.
+
+| Figure | Result | Run |
+|---|---|---|
+| Access at ss_cold, calibrated (rows `access`, `access_fast`, project row `access_budget` at most 3.8 ns) | 3.502 ns, 32 reads of 32, ready in 8 cycles, first pass 2 | `signoff sim signoff/sinew_boost.toml macro --corner ss_cold` (extracted blocks); 2.875 ns with `--schematic` |
+| Current at tt, Va 1.2 V (row `current` at most 120 uA; project row `current_budget` at most 70 uA, pending) | 78.26 uA, reads 8 of 8 | `signoff sim signoff/sinew_boost.toml active --corner tt --at va=1.2` |
+| Read slack over 30 mismatch samples (rows `read_slack_mismatch`, `read_slack_spread`, `first_pass_mismatch`) | ss_cold: least 0.403 ns, mean 0.625, sigma 0.087, mean less 4.5 sigma 0.234 ns, first pass 1 to 3; sf_cold: 0.389, 0.480, 0.056, 0.230 ns, first pass 1 to 2 | `signoff sim signoff/sinew_boost.toml read_path --corner ss_cold` and `--corner sf_cold` |
+| Model against transistors (row `agreement` at most 15%; `model_ratio` 1.45 to 1.9; `model_replica` at most 10%) | access within 8.5%, ratio 1.513 to 1.626, replica time 0.6 to 2.4% short, at the seven points | `signoff sim signoff/sinew_boost.toml model` |
+| Drawn blocks alone (`signoff/data_column.toml`, `replica_column.toml`, `delay_line.toml`) | column_read 0.792 ns, replica_read 1.314 ns, delay_t0 0.883 ns at ss_cold; each SIGNOFF PASS | `signoff run` of each |
+
+### Locked rows before the read path was drawn
+
+The locked rows of the specification, with their worst figures over the corners and mismatch samples, from `build/signoff/sinew_boost/spec/table.md` of the clean-clone `.ci/run` of 2026-12-25 at commit 4ca10e7, before the read path was drawn. There `signoff run` ended SIGNOFF OPEN on `signoff/sinew_boost.toml`, with only the pending model code row failing (at sf_cold), and SIGNOFF PASS on `signoff/data_column.toml`. "Extracted column" means that the bench simulates the drawn data column from its extraction (capacitance only) with every other block on its schematic. The project rows, the access before calibration and the plots are in the datasheet (`doc/datasheet.md`), built from the same run.
 
 | Row | Limit | Worst | Unit | Where | Range | Netlist | Status |
 |---|---|---|---|---|---|---|---|

@@ -163,3 +163,7 @@ The first drawing of the rebuilt delay line placed one device a row, as the firs
 ## Delay line with three weighted stages
 
 A rebuild with three starved stages whose delays weigh 1, 2 and 4 steps was tried first and not kept, and its figures were not recorded. With three stages in the path, each adds its own intrinsic delay to t0 and its own mismatch to the codes that use it. The line now has one starved node whose load the code switches in equal units, so the steps are equal by construction and one stage's delay stands in t0.
+
+## Model bench points past their time limit in CI
+
+In the clean-clone CI of 2026-12-25 at commit eb16c96, the model bench's points at tt and ss_cold were stopped by the bench's 20-minute limit during their read path, beside the five macro runs; those at ff_hot and fs_hot had ended in 17.9 minutes. Its block decks now simulate the drawn replica (958 devices), which took a point from a few minutes to 13 to 18. The CI was stopped after 47 minutes, the limit went to 45 minutes, and the CI was run again.

@@ -38,6 +38,7 @@ After all four, a macro run took 29 to 35 minutes, and at ss_cold still more tha
 | Clean-clone `.ci/run` at commit 90082bc, wider flop gates with the reduced decks' step cap | 5 | 44.1 min | 282 |
 | Clean-clone `.ci/run` at commit c844609, the design of 90082bc | 5 | 44.4 min | 291 |
 | Clean-clone `.ci/run` at commit 4ca10e7, wider replica read driver | 5 | 39.2 min | 254 |
+| Clean-clone `.ci/run` at commit eb16c96, drawn read path, stopped after 47 minutes with two model points past their 20-minute limit | 5 | stopped | not counted |
 
 In these three runs the macro bench ran ten times rather than five, because rows `access` and `access_fast` named `va = 0.9`, a corner's own value, and signoff ran that as a separate point. Its ten runs took 29.0 (ff_hot) to 34.2 minutes (ss_cold) each and 320 CPU-minutes together, with eight runs sharing the machine, and the two active runs took 11 to 12 minutes each. The locked rows no longer carry that `at`, so the macro bench runs once a corner.
 
