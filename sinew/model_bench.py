@@ -281,16 +281,21 @@ def measure_port(bench, column, supply, kick):
     return values["v_trip"], -values["i_read"], read_waves(waves_path)
 
 
+def wordline_mid(time, wordline, what):
+    """Time of the wordline's one rising mid-point, in s."""
+    edges = rising_crossings(time, wordline, float(np.max(wordline)) / 2)
+    if edges.size != 1:
+        raise MeasurementError(f"{what}: {edges.size} rising wordline edges, expected one")
+    return edges[0]
+
+
 def window_current(time, wordline, current, begin_ns, end_ns):
     """Mean of a held bitline's read current from begin_ns to end_ns after the wordline's mid-point, in A.
 
     The current is the held source's, which flows into the bitline, so the cell's current is its negative.
     """
-    supply = float(np.max(wordline))
-    edges = rising_crossings(time, wordline, supply / 2)
-    if edges.size != 1:
-        raise MeasurementError(f"window current: {edges.size} rising wordline edges, expected one")
-    begin, end = edges[0] + begin_ns * 1e-9, edges[0] + end_ns * 1e-9
+    mid = wordline_mid(time, wordline, "window current")
+    begin, end = mid + begin_ns * 1e-9, mid + end_ns * 1e-9
     if not begin < end <= time[-1]:
         raise MeasurementError(f"window current: window {begin_ns:.3f} to {end_ns:.3f} ns lies outside the run")
     grid = np.linspace(begin, end, 201)
@@ -305,11 +310,7 @@ def discharge_current(port, start_ns, charge, settled):
     removes charge (C times the swing, in C): the held current is integrated from the start until
     it has carried that charge. settled is the current at the end of the run, for the check."""
     time, wordline, current = port
-    supply = float(np.max(wordline))
-    edges = rising_crossings(time, wordline, supply / 2)
-    if edges.size != 1:
-        raise MeasurementError(f"discharge: {edges.size} rising wordline edges, expected one")
-    begin = edges[0] + start_ns * 1e-9
+    begin = wordline_mid(time, wordline, "discharge") + start_ns * 1e-9
     grid = np.linspace(begin, time[-1], 4001)
     drawn = -np.interp(grid, time, current)
     carried = np.concatenate(([0.0], np.cumsum((drawn[1:] + drawn[:-1]) / 2 * np.diff(grid))))
@@ -338,11 +339,8 @@ def ramp_start(time, wordline, bitline, v_trip):
     The ramp is the line through the bitline's crossings at 30% and 80% of the way from its
     peak down to the sense trip point.
     """
-    supply = float(np.max(wordline))
-    edges = rising_crossings(time, wordline, supply / 2)
-    if edges.size != 1:
-        raise MeasurementError(f"ramp: {edges.size} rising wordline edges, expected one")
-    after = time > edges[0]
+    mid = wordline_mid(time, wordline, "ramp")
+    after = time > mid
     peak_index = int(np.argmax(np.where(after, bitline, -np.inf)))
     v_peak = float(bitline[peak_index])
     if not v_peak > v_trip:
@@ -356,7 +354,7 @@ def ramp_start(time, wordline, bitline, v_trip):
         crossings.append((at, level))
     (t_high, v_high), (t_low, v_low) = crossings
     slope = (v_high - v_low) / (t_low - t_high)
-    return (t_high - (v_peak - v_high) / slope - edges[0]) * 1e9
+    return (t_high - (v_peak - v_high) / slope - mid) * 1e9
 
 
 def measure_charge(bench, column, current, v_trip):
