@@ -13,6 +13,7 @@ VVMAX vmax 0 {vdd}
 * precharge off at 1 ns
 VPRE_SRC pre_src 0 pwl(0 0 1n 0 1.1n {va})
 Xbuf_pre pre_n pre_src vbench 0 sg13g2_buf_4
+.param t_rrwl=2n
 .include $ROOT/benches/model_rrwl.inc
 
 * the code under trial, bit by bit

@@ -13,6 +13,7 @@ VPRE_SRC pre_src 0 pwl(0 0 1n 0 1.1n {va})
 Xbuf_pre pre_n pre_src vbench 0 sg13g2_buf_4
 Xbuf_sae sae 0 vbench 0 sg13g2_buf_4
 Xreplica rrwl pre_n sae rrbl rq va 0 replica_column
+.param t_rrwl=2n
 .include $ROOT/benches/model_rrwl.inc
 
 * the delay line's input on RRWL, its output loaded as SAE is

@@ -13,6 +13,7 @@ VHI hi_src 0 {va}
 Xbuf_pre pre_n hi_src vbench 0 sg13g2_buf_4
 Xbuf_sae sae 0 vbench 0 sg13g2_buf_4
 Xreplica rrwl pre_n sae rrbl rq va 0 replica_column
+.param t_rrwl=2n
 .include $ROOT/benches/model_rrwl.inc
 
 * the delay line's input on RRWL

@@ -124,8 +124,8 @@ Third review
    * - T1
      - A planted fault in the data cell's read driver could not be caught. Once the column is drawn, every bench simulates its extracted netlist, so a patch to the bitcell reaches only the replica's dummies and the one-cell benches, and even on the schematic the slower data bit still leads the replica.
      - Serious
-     - The planted fault that must move the model is in the replica. Since the replica is drawn, it is a fifth reference cell, patched into both its schematic and its layout script (case V4).
-     - Row ``model_replica_vmax_slow`` on the model bench, with the planted fault ``replica_reference`` aimed at it.
+     - The planted fault that must move the model is in the replica. Since the replica is drawn, it is a bitline load left off RRBL, patched into both its schematic and its layout script (case V4).
+     - Row ``model_ratio_vmax_slow`` on the model bench, with the planted fault ``replica_load`` aimed at it.
    * - T2
      - The agreement row alone could not see the model's bitline equations, because replica and data discharge enter the model's access only through the code, and a replica time 25% off moves access by 7 to 13%.
      - Serious
@@ -222,8 +222,8 @@ Cases found while building the model
    * - M1
      - The model's replica time was 16 to 26% short of the transistors' and its first passing code 1 to 2 low, while its access still agreed within 11%. RRWL lifts RRBL 108 to 147 mV above Va through the sixteen read-access devices before the discharge, and the reference cell's current falls away below the trip point.
      - Serious
-     - The model starts each bitline at its peak, Va plus its measured kick, at the time the kick deck finds after the wordline's mid-point on the row decoder's own RRWL edge, and reads the current half-way from there to the trip point; the capture setup is timed on the reference cell's own discharge. The replica time is then 4.6 to 8.3% short at the seven points (model bench runs of 2026-12-24, and the same figures in the clean-clone CI of 2026-12-25 at commit 1c979de). The first passing code still missed cal_ctrl's by one at three points, because the transistors' bisection and their calibration disagreed by one code at five. With the drawn replica, the mean current over the discharge on the decoder's wordline edge and a start where the steady fall meets the peak, the replica time is 0.6 to 2.4% short and the model lands on the bisection's code at all seven points (model bench runs of 2026-12-25); the bisection still passes one code below cal_ctrl at sf_cold, fs_hot and ss_cold with Va 1.14 V, because its flop starts with RQ high (``doc/failures.md``).
-     - Rows ``model_replica`` and ``model_code`` and their Va = Vmax rows; ``model_code`` and its Va = Vmax rows stand in ``signoff/pending``.
+     - The model starts each bitline at its peak, Va plus its measured kick, at the time the kick deck finds after the wordline's mid-point on the row decoder's own RRWL edge, and reads the current half-way from there to the trip point; the capture setup is timed on the reference cell's own discharge. The replica time is then 4.6 to 8.3% short at the seven points (model bench runs of 2026-12-24, and the same figures in the clean-clone CI of 2026-12-25 at commit 1c979de). The first passing code still missed cal_ctrl's by one at three points, because the transistors' bisection and their calibration disagreed by one code at five. With the drawn replica, the mean current over the discharge on the decoder's wordline edge and a start where the steady fall meets the peak, the replica time is 0.6 to 2.4% short and the model lands on the bisection's code at all seven points (model bench runs of 2026-12-25); the bisection still passed one code below cal_ctrl at sf_cold, fs_hot and ss_cold with Va 1.14 V, because its flop started with RQ high. Its deck now makes a failing read before the trial, as the calibration does, and the model lands on cal_ctrl's code at six of the seven points; at fs_hot the capture lies 17 ps above code 0's delay, inside the model's 2.1% error (model bench runs of 2026-12-25, ``doc/failures.md``).
+     - Rows ``model_replica`` and ``model_code`` and their Va = Vmax rows; ``model_code`` stands in ``signoff/pending`` for fs_hot.
    * - M2
      - The drawn column's capture flop takes the sense output about 0.56 ns after SAE_D at tt, so its setup could not be bracketed at ss_cold.
      - Minor
@@ -262,8 +262,8 @@ These cases came from a review of the first cut beyond the specification, before
    * - V4
      - Drawing a block disarms the planted circuit faults: a schematic-only patch moves LVS alone, and the old replica patch edited a line that the new replica deletes.
      - Serious
-     - The replica slip is one patch to both the replica's schematic and the layout script (a fifth reference cell, one dummy gate fewer), so LVS still matches and the extraction carries it. The data column's layout fault keeps flipping odd rows' bitlines in the script.
-     - Fault ``replica_reference``, which must fail row ``model_replica_vmax_slow``; fault ``layout_bitlines`` of ``signoff/data_column.toml``, which must fail lvs.
+     - The replica slip is one patch to both the replica's schematic and the layout script (the seventh bitline left off RRBL), so LVS still matches and the extraction carries it. The data column's layout fault keeps flipping odd rows' bitlines in the script.
+     - Fault ``replica_load``, which must fail row ``model_ratio_vmax_slow``; fault ``layout_bitlines`` of ``signoff/data_column.toml``, which must fail lvs.
    * - V6
      - A replica abutting the array would join RWL0 to RWL15 to RRWL, because the lanes run from cell edge to cell edge.
      - Minor

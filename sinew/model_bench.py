@@ -364,6 +364,10 @@ def measure_charge(bench, column, current, v_trip):
     return ramp_capacitance(current, t_upper, t_trip, v_upper, v_trip)
 
 
+# RRWL's edge in the sense deck, after its first read that fails
+SENSE_WORDLINE = 4e-9
+
+
 def measure_capture(bench, deck, v_trip, supply, **values):
     """Bisect the enable delay at which the capture flop first takes the flipped sense output.
 
@@ -376,7 +380,7 @@ def measure_capture(bench, deck, v_trip, supply, **values):
     settle = [3.0e-9]
 
     def trial(delay):
-        start = 2e-9 + delay
+        start = SENSE_WORDLINE + delay
         check = start + settle[0]
         name = f"{deck}_{len(trials)}"
         figures = parse_figures(bench.simulate(
@@ -385,6 +389,8 @@ def measure_capture(bench, deck, v_trip, supply, **values):
             STOP=f"{(check + 0.1e-9) * 1e9:.4f}n", VTRIP=f"{v_trip:.6g}", **values))
         names = ["t_enable", "t_trip", "v_captured"] + (["t_wordline", "v_peak"] if "t_wordline" in figures else [])
         result = dict(zip(names, require(figures, names, name)))
+        if "v_loaded" in figures and figures["v_loaded"] > supply / 2:
+            raise MeasurementError(f"{name}: the first read left RQ at {figures['v_loaded']:.3f} V, not 0")
         result["start"] = start
         trials.append(result)
         return result["v_captured"] > supply / 2, result
@@ -400,7 +406,7 @@ def measure_capture(bench, deck, v_trip, supply, **values):
     # flop resolves slowly, and at 1.4 ns it still sat half-way in trials that then fell
     # back to 0 (ss_cold, 2026-12-25), which put the edge early.
     settle[0] = lag + 5e-9
-    guess = late["t_trip"] - lag - 2e-9
+    guess = late["t_trip"] - lag - SENSE_WORDLINE
     ends = bisect(trial, guess - 0.5e-9, guess + 1.5e-9, 5e-12)
     after_trip = np.mean([end["t_enable"] - end["t_trip"] for end in ends]) * 1e9
     progress(f"{deck}: enable {after_trip:.4f} ns after the trip, {len(trials)} trials")

@@ -126,6 +126,20 @@ The bisection column is the first code whose delay in the model bench's delay-li
 
 On the way, two differences between the bisection and cal_ctrl's calibration were found. First, the bisection judged each capture 1.4 ns after SAE, where the flop near the edge still sat half-way: at ss_cold two trials that read 0.455 and 0.566 V then fell back to 0 V by 11.5 ns. It now judges 5 ns after SAE, which moved the bisected replica time at ss_cold from 1.270 to 1.347 ns and its first pass from 1 to 2, cal_ctrl's code. Second, the bisection deck's flop starts with RQ high (its `.ic` on RQ alone does not hold the slave), while a calibration read follows a failed one with RQ low. Near the edge the master is only half-flipped when its clock closes, which keeps a 1 but does not overturn a 0: at sf_cold the bisection passes with SAE 0.938 ns after RRWL, while on the reduced deck a calibration read with SAE 0.991 ns after RRWL failed, with the sense output crossing mid-rail 1.14 ns after RRWL in both. A first SAE pulse before RRWL to load 0 was tried: at ss_cold a pulse with SAE high for about 0.8 ns did not load 0, and one long enough to do so (1.1 ns) ran into the earliest trials' SAE before the wordline at 2 ns, so it was taken out. cal_ctrl on the reduced read path therefore still passes one code higher at sf_cold, fs_hot and ss_cold with Va 1.14 V, and `model_code` stays pending. The next attempt is to move the bisection deck's wordline later, so that a whole failing read comes first.
 
+The seventh attempt did that. The bisection deck's RRWL now rises at 4 ns rather than 2 ns, and a first SAE pulse, 1.5 ns wide through the same delay line, captures the precharged RRBL before it, so the flop holds the 0 of a failed read when the trial's edge comes; each trial checks that RQ is below mid-rail just before RRWL. Runs of 2026-12-25 (`signoff sim signoff/sinew_boost.toml model` at the seven points, and `make model-sweep` for tt):
+
+| Point | Replica time, transistors (ns) | Error of the model | Ratio | First pass: model, cal_ctrl |
+|---|---|---|---|---|
+| tt | 0.8921 | 2.0% | 1.560 | 1, 1 |
+| ss_cold | 1.4206 | 2.1% | 1.592 | 2, 2 |
+| ff_hot | 0.5708 | 1.4% | 1.556 | 0, 0 |
+| sf_cold | 1.0374 | 1.6% | 1.626 | 2, 2 |
+| fs_hot | 0.7850 | 2.1% | 1.513 | 0, 1 |
+| ss_cold, Va 1.14 V | 0.5641 | 2.2% | 1.531 | 1, 1 |
+| ff_hot, Va 1.26 V | 0.2579 | 0.4% | 1.518 | 0, 0 |
+
+The bisected replica time moved later by 5 to 11% at every point (at ss_cold from 1.347 to 1.421 ns), and the model now lands on cal_ctrl's code at six of the seven points, and at tt with Va 1.0 V, where it had missed by -1 in the earlier sweep. At fs_hot the transistors' capture lies 17 ps above code 0's delay of 0.768 ns, and the model's replica time is 16 ps (2.1%) short of it, so it falls on the other side of the code edge; the model's linear delay fit also puts code 0 at 0.774 ns, 6 ps late. `model_code` stays pending for fs_hot alone.
+
 A rerun of the reduced read-path deck at ss_cold with PRE_N and RRBL saved ruled out the precharge as the cause: PRE_N is at 90% of Va 0.51 to 0.70 ns before RRWL's mid-point in every read. The code delays of the reduced deck and of the delay-line deck differ by 19 ps at ss_cold (1.284 against 1.303 ns at code 1), less than the gap at sf_cold.
 
 ## Data capture flop samples late on the drawn column
@@ -167,3 +181,7 @@ A rebuild with three starved stages whose delays weigh 1, 2 and 4 steps was trie
 ## Model bench points past their time limit in CI
 
 In the clean-clone CI of 2026-12-25 at commit eb16c96, the model bench's points at tt and ss_cold were stopped by the bench's 20-minute limit during their read path, beside the five macro runs; those at ff_hot and fs_hot had ended in 17.9 minutes. Its block decks now simulate the drawn replica (958 devices), which took a point from a few minutes to 13 to 18. The CI was stopped after 47 minutes, the limit went to 45 minutes, and the CI was run again.
+
+## A replica slip that the model's replica-time row did not catch
+
+The first planted replica slip was a fifth reference cell (row 4 of the replica's first bitline on RRWL, one dummy gate fewer), aimed at row `model_replica_vmax_slow`. In the CI of 2026-12-25 on commit 37b31a8 the faults check failed on it: no item of that row went from pass to fail. Rerun on a patched copy (`signoff sim signoff/sinew_boost.toml model --corner ss_cold --at va=1.14`, 2026-12-25), the model's replica time came out 9.53% long against the transistors', inside the row's 10%, where the design gives 2.4%. At Va = Vmax the discharge lasts about 0.33 ns while RRWL takes about 0.4 ns to rise, so much of it happens on a wordline that is still coming up, where a fifth cell adds less than a quarter to the current; the model's ratio, which takes k = 4 as drawn, moved only from 1.531 to 1.549. The planted slip is now the seventh bitline left off RRBL, which changes the replica's capacitance that the model measures, so the ratio row sees it: 1.3505 on the patched copy against the row's least 1.45.

@@ -119,7 +119,7 @@ Every bench that instantiates a drawn block simulates its extraction, which hold
 
 tests/faults/layout_bitlines.patch makes the mirrored rows of the data column tap the opposite write bitlines, a slip in the script that flips odd rows. The [[fault]] entry in signoff/data_column.toml rebuilds the layout with `make layout` and must fail lvs, which it does.
 
-tests/faults/replica_reference.patch adds a fifth reference cell, row 4 of bitline 0 on RRWL, to both the replica's schematic and the layout script, with one dummy gate fewer. LVS still matches, so the slip reaches the extraction, and the [[fault]] entry in signoff/sinew_boost.toml must fail the model bench's replica-time row at ss_cold and Va 1.14 V.
+tests/faults/replica_load.patch leaves the replica's seventh bitline off RRBL in both the replica's schematic and the layout script: its sixteen cells and its precharge and sense gates go on a net of their own, and the metal4 strap above the array stops at the sixth bitline. LVS still matches (`signoff run signoff/replica_column.toml --only lvs,drc` on a patched copy, 2026-12-25), so the slip reaches the extraction, and the [[fault]] entry in signoff/sinew_boost.toml must fail the model bench's ratio row at ss_cold and Va 1.14 V. On a patched copy, `signoff sim signoff/sinew_boost.toml model --corner ss_cold --at va=1.14` of 2026-12-25 gave a ratio of 1.3505 against the row's least 1.45 (1.531 on the design). An earlier slip, a fifth reference cell, is described in the failures document.
 
 ## Not done
 
