@@ -15,6 +15,9 @@ from sinew.waves import MeasurementError  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 
+# Drawn blocks with a configuration of their own
+DRAWN_BLOCKS = ["data_column", "replica_column", "delay_line"]
+
 # Netlist behind each bench's figures
 SOURCES = {
     "macro": "extracted read path",
@@ -26,6 +29,8 @@ SOURCES = {
     "power_up": "extracted read path",
     "dvs_ramp": "extracted read path",
     "column_read": "extracted column",
+    "data_column": "drawn column",
+    "replica_read": "extracted replica",
     "write_margin": "schematic",
     "hold_snm": "schematic",
     "delay_line": "extracted delay line",
@@ -124,7 +129,9 @@ def sample_statistics(rows, values):
     judged over mismatch samples, at each of its run points."""
     statistics = []
     for row in rows:
-        if not row.get("samples"):
+        # A row judged on a statistic prints that figure alone; its samples are those of the
+        # row that judges each sample of the same bench figure
+        if not row.get("samples") or row.get("statistic"):
             continue
         points = {}
         for name, where, value in values:
@@ -296,12 +303,14 @@ def plot_access(sweep_points, corner_points, out):
 
 def build(run, sweep, name, sweep_name, out_doc, out_plots):
     macro_spec = os.path.join(run, "sinew_boost", "spec")
-    column_spec = os.path.join(run, "data_column", "spec")
     table = read_table(os.path.join(macro_spec, "table.md"))
-    table.update(read_table(os.path.join(column_spec, "table.md")))
     values = read_values(os.path.join(macro_spec, "values.csv"))
     rows = load_rows("signoff/sinew_boost.toml")
-    column_rows = [row for row in load_rows("signoff/data_column.toml") if not row["locked"]]
+    # The drawn blocks' own rows, each from its configuration's run
+    column_rows = []
+    for block in DRAWN_BLOCKS:
+        table.update(read_table(os.path.join(run, block, "spec", "table.md")))
+        column_rows += [row for row in load_rows(f"signoff/{block}.toml") if not row["locked"]]
     binding = [row for row in rows if row["locked"] and not row.get("stretch")]
     stretch = [row for row in rows if row.get("stretch")]
     project = [row for row in rows if not row["locked"]] + column_rows

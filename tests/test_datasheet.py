@@ -48,6 +48,7 @@ def test_point_folder_of_a_sample():
 
 SAMPLE_ROWS = [{"name": "read_slack", "min": 0},
                {"name": "read_slack_mismatch", "min": 0, "samples": 3},
+               {"name": "read_slack_spread", "min": 0, "samples": 3, "statistic": "3sigma"},
                {"name": "first_pass_mismatch", "max": 4, "samples": 3}]
 
 

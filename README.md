@@ -44,42 +44,38 @@ Drawn and extracted: data_column, replica_column and delay_line (`doc/layout.md`
 
 ## Results
 
-### On the drawn read path
+The clean-clone `.ci/run` of 2026-12-25 at commit 0fb1bcd, with an empty HOME, took 94 minutes on 8 cores and 564 CPU-minutes. `signoff run` ended SIGNOFF PASS on `signoff/data_column.toml`, `signoff/replica_column.toml` and `signoff/delay_line.toml`, and SIGNOFF OPEN on `signoff/sinew_boost.toml`, where the two rows that failed, `current_budget` and `model_code` (at fs_hot), stand in `signoff/pending`; its three planted faults and the data column's layout fault were each caught. "Extracted read path" means that the bench simulates the drawn data columns, replica column and delay line from their extractions (capacitance only), with the row decoder and the control as schematics. Every row with its worst figure, the mismatch spread and the plots are in the datasheet (`doc/datasheet.md`), built from the same run.
 
-With the data column redrawn compact, the replica built from data cells and drawn, and the delay line rebuilt and drawn, these runs of 2026-12-25 give the binding figures; each names its command.
+### On the drawn read path
 
 | Figure | Result | Run |
 |---|---|---|
-| Access at ss_cold, calibrated (rows `access`, `access_fast`, project row `access_budget` at most 3.8 ns) | 3.502 ns, 32 reads of 32, ready in 8 cycles, first pass 2 | `signoff sim signoff/sinew_boost.toml macro --corner ss_cold` (extracted blocks); 2.875 ns with `--schematic` |
-| Current at tt, Va 1.2 V (row `current` at most 120 uA; project row `current_budget` at most 70 uA, pending) | 78.26 uA, reads 8 of 8 | `signoff sim signoff/sinew_boost.toml active --corner tt --at va=1.2` |
-| Read slack over 30 mismatch samples (rows `read_slack_mismatch`, `read_slack_spread`, `first_pass_mismatch`) | ss_cold: least 0.403 ns, mean 0.625, sigma 0.087, mean less 4.5 sigma 0.234 ns, first pass 1 to 3; sf_cold: 0.389, 0.480, 0.056, 0.230 ns, first pass 1 to 2 | `signoff sim signoff/sinew_boost.toml read_path --corner ss_cold` and `--corner sf_cold` |
-| Model against transistors (row `agreement` at most 15%; `model_ratio` 1.45 to 1.9; `model_replica` at most 10%) | access within 8.5%, ratio 1.513 to 1.626, replica time 0.6 to 2.4% short, at the seven points | `signoff sim signoff/sinew_boost.toml model` |
-| Drawn blocks alone (`signoff/data_column.toml`, `replica_column.toml`, `delay_line.toml`) | column_read 0.792 ns, replica_read 1.314 ns, delay_t0 0.883 ns at ss_cold; each SIGNOFF PASS | `signoff run` of each |
+| Access at ss_cold, calibrated (rows `access`, `access_fast`, project row `access_budget` at most 3.8 ns) | 3.502 ns, 32 reads of 32, ready in 8 cycles, first pass 2 | the CI above (extracted read path); 2.875 ns with the blocks as schematics, in `signoff sim signoff/sinew_boost.toml macro --corner ss_cold --schematic` of 2026-12-25 |
+| Current at tt, Va 1.2 V (row `current` at most 120 uA; project row `current_budget` at most 70 uA, pending) | 78.23 uA, reads 8 of 8 | the CI above |
+| Read slack over 30 mismatch samples (rows `read_slack_mismatch`, `read_slack_spread`, `first_pass_mismatch`) | ss_cold: least 0.403 ns, mean 0.625, sigma 0.087, mean less 4.5 sigma 0.234 ns, first pass 1 to 3; sf_cold: 0.389, 0.480, 0.056, 0.230 ns, first pass 1 to 2 | the CI above |
+| Model against transistors at the seven points (row `agreement` at most 15%; `model_ratio` 1.45 to 1.9; `model_replica` at most 10%; `model_code` exactly 0) | access within 8.5%, ratio 1.513 to 1.626, replica time 0.4 to 2.2% short, first passing code equal to cal_ctrl's at six points and one below it at fs_hot | the CI above |
+| Drawn blocks alone | column_read 0.792 ns, replica_read 1.314 ns, delay_t0 0.883 ns at ss_cold; data column 4.40 x 66.60 um, replica 32.60 x 67.01 um, delay line 18.85 x 8.04 um | the CI above |
 
-### Locked rows before the read path was drawn
-
-The locked rows of the specification, with their worst figures over the corners and mismatch samples, from `build/signoff/sinew_boost/spec/table.md` of the clean-clone `.ci/run` of 2026-12-25 at commit 4ca10e7, before the read path was drawn. There `signoff run` ended SIGNOFF OPEN on `signoff/sinew_boost.toml`, with only the pending model code row failing (at sf_cold), and SIGNOFF PASS on `signoff/data_column.toml`. "Extracted column" means that the bench simulates the drawn data column from its extraction (capacitance only) with every other block on its schematic. The project rows, the access before calibration and the plots are in the datasheet (`doc/datasheet.md`), built from the same run.
+### Locked rows
 
 | Row | Limit | Worst | Unit | Where | Range | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| `function_tt`: Checkerboard and inverse written and read back, whole macro, typical corner | at least 32 | 32 |  | tt | 32 to 32 | extracted column | met |
-| `function`: Checkerboard and inverse written and read back, whole macro, every corner | at least 32 | 32 |  | tt | 32 to 32 | extracted column | met |
-| `access`: Read access, clock edge to valid data after calibration, Va 0.9 V, extracted data column | at most 8 | 4.607 | ns | ss_cold | 2.277 to 4.607 | extracted column | met |
-| `ready`: Reset release to ready, supplies settled, 50 MHz clock | at most 64 | 9 | cycles | tt | 8 to 9 | extracted column | met |
+| `function_tt`: Checkerboard and inverse written and read back, whole macro, typical corner | at least 32 | 32 |  | tt | 32 to 32 | extracted read path | met |
+| `function`: Checkerboard and inverse written and read back, whole macro, every corner | at least 32 | 32 |  | tt | 32 to 32 | extracted read path | met |
+| `access`: Read access, clock edge to valid data after calibration, Va 0.9 V, extracted data column | at most 8 | 3.502 | ns | ss_cold | 1.768 to 3.502 | extracted read path | met |
+| `ready`: Reset release to ready, supplies settled, 50 MHz clock | at most 64 | 8 | cycles | ss_cold | 7 to 8 | extracted read path | met |
 | `wwl_margin`: Write-wordline margin, Vmax less the lowest wordline voltage that still writes, Va 0.9 V, Vmax 1.14 V, -20 C | at least 150 | 397.03 | mV | sf_cold temp=-20 va=0.9 vdd=1.14 sample 22 | 397.03 to 570.94 | schematic | met |
 | `hold_snm`: Hold static noise margin, Va 0.9 V, worst corner and mismatch sample | at least 120 | 307.88 | mV | ff_hot va=0.9 sample 13 | 307.88 to 413.12 | schematic | met |
-| `standby`: Array standby current per bit over 256 bits, wordlines low, bitlines precharged, Va 0.9 V, fast, 85 C | at most 2 | 1.16 | nA | ff_hot temp=85 va=0.9 | 1.16 to 1.16 | extracted column | met |
-| `current`: Current from both rails, alternating write and read at 50 MHz, typical, Va 1.2 V | at most 120 | 105.3 | uA | tt va=1.2 | 105.3 to 105.3 | extracted column | met |
-| `agreement`: Model access time against the transistors with the extracted data column | at most 15 | 7.3474 | % | sf_cold | 0.0060592 to 7.3474 | model against extracted column | met |
-| `low_va`: Write and read both pass at Va 0.8 V, typical corner | at least 8 | 8 |  | tt va=0.8 | 8 to 8 | extracted column | met (stretch) |
-| `access_fast`: Read access at most 5 ns, Va 0.9 V, worst corner | at most 5 | 4.607 | ns | ss_cold | 2.277 to 4.607 | extracted column | met (stretch) |
+| `standby`: Array standby current per bit over 256 bits, wordlines low, bitlines precharged, Va 0.9 V, fast, 85 C | at most 2 | 1.234 | nA | ff_hot temp=85 va=0.9 | 1.234 to 1.234 | extracted column | met |
+| `current`: Current from both rails, alternating write and read at 50 MHz, typical, Va 1.2 V | at most 120 | 78.23 | uA | tt va=1.2 | 78.23 to 78.23 | extracted read path | met |
+| `agreement`: Model access time against the transistors with the extracted data column | at most 15 | 8.4713 | % | fs_hot | 0.00045898 to 8.4713 | model against extracted read path | met |
+| `low_va`: Write and read both pass at Va 0.8 V, typical corner | at least 8 | 8 |  | tt va=0.8 | 8 to 8 | extracted read path | met (stretch) |
+| `access_fast`: Read access at most 5 ns, Va 0.9 V, worst corner | at most 5 | 3.502 | ns | ss_cold | 1.768 to 3.502 | extracted read path | met (stretch) |
 | `logic_bench`: Self-checking bench of the calibration logic around the real-number model | at most 0 | 0 |  | no corner | 0 to 0 | RTL in Icarus | met |
 | `logic_reset`: Reset test in Icarus, outputs that are unknown after reset | at most 0 | 0 |  | no corner | 0 to 0 | RTL in Icarus | met |
 | `flow_setup`: Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 3.7757 | ns | slow and fast Liberty | 3.7757 to 3.7757 | routed logic | met |
 | `flow_hold`: Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.0951 | ns | slow and fast Liberty | 0.0951 to 0.0951 | routed logic | met |
 | `flow_violations`: Router and antenna violations of the routed logic | at most 0 | 0 |  | slow and fast Liberty | 0 to 0 | routed logic | met |
-
-The stretch row `access_fast` is met at ss_cold, 4.607 ns against 5 ns, on a rising DOUT (4.503 ns for a falling one, from the same run's waveforms). On the schematic the access was 3.63 ns. The drawn periphery first put about 20 fF on each clock line of the capture flop and gave 6.04 ns. Regrouping the flop and sizing its clock inverters for the drawn wire brought it to 5.075 ns, and widening the master's forward inverter, the slave transfer gate and the output NMOS to 1.00 um to 4.853 ns; the active current went from 108.6 to 102.7 and then 105.3 uA (`doc/failures.md`). A wider read driver in the replica's reference cell then moved the calibration down one code at most corners, for headroom below CAL_FAIL, and with it the access to 4.607 ns.
 
 ## Ports
 
@@ -139,7 +135,7 @@ While Vmax is up and Va is down, a weak pmos in each level shifter holds its wri
 
 ## Model and logic
 
-The real-number model (`model/sinew_boost_model.sv`) follows the read path as equations. A bitline starts to fall t_start after its wordline's mid-point, where the steady part of its fall meets its peak a kick above Va, and falls to its sense trip point in C (Va + kick - V_trip) / I, with I the mean current of its cell over the discharge on the decoder's own wordline edge; the replica's bitline carries the load of seven bitlines and is discharged by k = 4 reference cells, so its I is k times the reference current; SAE fires t0 + code x step after the wordline, a calibration read passes when SAE comes after the replica bitline's trip point plus the capture setup, and access is the wordline delay, the SAE delay and the flop's clock to output added up. The model bench (`sinew/model_bench.py`) takes every parameter from short block simulations of this corner's netlists, the extracted data column, replica column and delay line among them, runs the model with cal_ctrl in Icarus, and compares it with a transistor read path from the clock edge on the reduced deck, calibrated by cal_ctrl through d_cosim as the macro is.
+The real-number model (`model/sinew_boost_model.sv`) follows the read path as equations. A bitline starts to fall t_start after its wordline's mid-point, where the steady part of its fall meets its peak a kick above Va, and falls to its sense trip point in C (Va + kick - V_trip) / I, with I the mean current of its cell over the discharge on the decoder's own wordline edge; the replica's bitline carries the load of seven bitlines and is discharged by k = 4 reference cells, so its I is k times the reference current; SAE fires t0 + code x step after the wordline, a calibration read passes when SAE comes after the replica bitline's trip point plus the capture setup, and access is the wordline delay, the SAE delay and the flop's clock to output added up. The model bench (`sinew/model_bench.py`) takes every parameter from short block simulations of this corner's netlists, the extracted data column, replica column and delay line among them, runs the model with cal_ctrl in Icarus, and compares it with a transistor read path from the clock edge on the reduced deck, calibrated by cal_ctrl through d_cosim as the macro is. The transistors' replica time is the SAE delay after RRWL at which the replica's flop first captures a pass, bisected to 5 ps on a deck that drives SAE through the delay line and makes a failing read before each trial, as a calibration read that follows a failed one does.
 
 | Figure | From |
 |---|---|

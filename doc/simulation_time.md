@@ -39,6 +39,8 @@ After all four, a macro run took 29 to 35 minutes, and at ss_cold still more tha
 | Clean-clone `.ci/run` at commit c844609, the design of 90082bc | 5 | 44.4 min | 291 |
 | Clean-clone `.ci/run` at commit 4ca10e7, wider replica read driver | 5 | 39.2 min | 254 |
 | Clean-clone `.ci/run` at commit eb16c96, drawn read path, stopped after 47 minutes with two model points past their 20-minute limit | 5 | stopped | not counted |
+| CI of the submission at commit 37b31a8, failed at its planted replica fault | 5 | 90 min | 557 |
+| Clean-clone `.ci/run` at commit 0fb1bcd, the bisection deck with a failing read first | 5 | 94 min | 564 |
 
 In these three runs the macro bench ran ten times rather than five, because rows `access` and `access_fast` named `va = 0.9`, a corner's own value, and signoff ran that as a separate point. Its ten runs took 29.0 (ff_hot) to 34.2 minutes (ss_cold) each and 320 CPU-minutes together, with eight runs sharing the machine, and the two active runs took 11 to 12 minutes each. The locked rows no longer carry that `at`, so the macro bench runs once a corner.
 
@@ -84,3 +86,10 @@ trtol changed nothing, to the iteration: the time step of these decks is not set
 - Events per cycle: the macro bench's 81 cycles hold nothing that its rows do not read (see above); none were cut.
 - Devices outside the array: the replica's six hold-0 bitlines (672 devices) are pure load on RRBL. A replica whose extra load is drawn as the same junctions and wire without the cells' cross-coupled cores would save most of them, at the cost of a layout that no longer uses the data cell; not tried.
 - The model bench: its block decks now simulate the extracted replica, so a point took 13 to 15 minutes on a loaded machine on 2026-12-25 (wordline, delay-line and kick decks about 100 to 135 s each, and 12 to 13 bisection decks of about 20 s), against 2 to 3 minutes for its read path.
+
+### Whole CI on the drawn read path
+
+The clean-clone `.ci/run` of 2026-12-25 at commit 0fb1bcd, with an empty HOME, took 94 minutes on the 8-core machine and 564 CPU-minutes (the shell's `time`: 562 user, 2 system). One single-thread active run at nice 19 shared the machine with it from its 3rd to its 77th minute. Its five macro runs took 47.3 (ff_hot) to 53.3 minutes (ss_cold) of analysis time, 251 CPU-minutes together; the two active runs 26 minutes, the reduced-deck benches (power_up, second_reset, reset_write and dvs_ramp, nine runs) 39 minutes, and the seven model points 14.3 to 19.9 minutes each, about 125 CPU-minutes together. The work is spread over the cores for its first hour, so the wall time follows the CPU-minutes more than any one run: the two Va = Vmax model points started only in its 63rd minute and ended in its 79th, and the planted faults then took 15.7 minutes, most of it the replica slip's model point.
+
+The model bench's bisection deck now makes a failing read before each trial, which adds 2 ns to each of its twelve trials; a point took 14.3 to 19.9 minutes in this run, against 15 to 19 in the partial run at commit 17632dd. CI stays inside the 120 minutes in which a run must end to land on this machine, by about 26 minutes; on two cores it would not.
+
