@@ -13,8 +13,8 @@ VPRE_SRC pre_src 0 pwl(0 0 1n 0 1.1n {va})
 Xbuf_pre pre_n pre_src vbench 0 sg13g2_buf_4
 Xreplica rrwl pre_n sae rrbl rq va 0 replica_column
 
-* RRWL at 4 ns, after a first read that fails
-.param t_rrwl=4n
+* RRWL after a first read that fails, at the bench's time
+.param t_rrwl=@WORDLINE@
 .include $ROOT/benches/model_rrwl.inc
 
 * SAE from a delay line at code 0 whose input comes after the trial delay
@@ -41,10 +41,10 @@ tran 10p @STOP@
 let half = @vva[dc] / 2
 set half = "$&half"
 meas tran t_wordline when v(rrwl)=$half rise=1
-meas tran v_loaded find v(rq) at=3.9n
+meas tran v_loaded find v(rq) at=@LOADED@
 meas tran t_enable when v(sae)=$half rise=2
 meas tran t_trip when v(rrbl)=@VTRIP@ fall=1
 meas tran v_captured find v(rq) at=@CHECK@
-meas tran v_peak max v(rrbl) from=3.5n to=@CHECK@
+meas tran v_peak max v(rrbl) from=@PEAK_FROM@ to=@CHECK@
 .endc
 .end

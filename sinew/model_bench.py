@@ -364,7 +364,7 @@ def measure_charge(bench, column, current, v_trip):
     return ramp_capacitance(current, t_upper, t_trip, v_upper, v_trip)
 
 
-# RRWL's edge in the sense deck, after its first read that fails
+# RRWL's edge in the sense deck, after its first read that fails, whose SAE pulse ends at 1.8 ns
 SENSE_WORDLINE = 4e-9
 
 
@@ -386,11 +386,13 @@ def measure_capture(bench, deck, v_trip, supply, **values):
         figures = parse_figures(bench.simulate(
             f"model_{deck}.sp", name, SAE_AT=f"{start * 1e9:.4f}n",
             SAE_TOP=f"{(start + 0.1e-9) * 1e9:.4f}n", CHECK=f"{check * 1e9:.4f}n",
-            STOP=f"{(check + 0.1e-9) * 1e9:.4f}n", VTRIP=f"{v_trip:.6g}", **values))
-        names = ["t_enable", "t_trip", "v_captured"] + (["t_wordline", "v_peak"] if "t_wordline" in figures else [])
+            STOP=f"{(check + 0.1e-9) * 1e9:.4f}n", VTRIP=f"{v_trip:.6g}", WORDLINE=f"{SENSE_WORDLINE * 1e9:.4f}n",
+            LOADED=f"{(SENSE_WORDLINE - 0.1e-9) * 1e9:.4f}n", PEAK_FROM=f"{(SENSE_WORDLINE - 0.5e-9) * 1e9:.4f}n",
+            **values))
+        names = ["t_enable", "t_trip", "v_captured", "v_loaded"] + (["t_wordline", "v_peak"] if "t_wordline" in figures else [])
         result = dict(zip(names, require(figures, names, name)))
-        if "v_loaded" in figures and figures["v_loaded"] > supply / 2:
-            raise MeasurementError(f"{name}: the first read left RQ at {figures['v_loaded']:.3f} V, not 0")
+        if result["v_loaded"] > supply / 2:
+            raise MeasurementError(f"{name}: the first read left RQ at {result['v_loaded']:.3f} V, not 0")
         result["start"] = start
         trials.append(result)
         return result["v_captured"] > supply / 2, result
