@@ -41,6 +41,7 @@ After all four, a macro run took 29 to 35 minutes, and at ss_cold still more tha
 | Clean-clone `.ci/run` at commit eb16c96, drawn read path, stopped after 47 minutes with two model points past their 20-minute limit | 5 | stopped | not counted |
 | CI of the submission at commit 37b31a8, failed at its planted replica fault | 5 | 90 min | 557 |
 | Clean-clone `.ci/run` at commit 0fb1bcd, the bisection deck with a failing read first | 5 | 94 min | 564 |
+| Clean-clone `.ci/run` at commit 8e9aa70, the same design, with a single-thread model point beside it for most of its run | 5 | 92.6 min | 539 |
 
 In these three runs the macro bench ran ten times rather than five, because rows `access` and `access_fast` named `va = 0.9`, a corner's own value, and signoff ran that as a separate point. Its ten runs took 29.0 (ff_hot) to 34.2 minutes (ss_cold) each and 320 CPU-minutes together, with eight runs sharing the machine, and the two active runs took 11 to 12 minutes each. The locked rows no longer carry that `at`, so the macro bench runs once a corner.
 
