@@ -364,6 +364,11 @@ def measure_charge(bench, column, current, v_trip):
     return ramp_capacitance(current, t_upper, t_trip, v_upper, v_trip)
 
 
+def spice_ns(seconds):
+    """A time in s as a deck's value in ns, to 0.1 ps."""
+    return f"{seconds * 1e9:.4f}n"
+
+
 # RRWL's edge in the sense deck, after its first read that fails, whose SAE pulse ends at 1.8 ns
 SENSE_WORDLINE = 4e-9
 
@@ -384,11 +389,10 @@ def measure_capture(bench, deck, v_trip, supply, **values):
         check = start + settle[0]
         name = f"{deck}_{len(trials)}"
         figures = parse_figures(bench.simulate(
-            f"model_{deck}.sp", name, SAE_AT=f"{start * 1e9:.4f}n",
-            SAE_TOP=f"{(start + 0.1e-9) * 1e9:.4f}n", CHECK=f"{check * 1e9:.4f}n",
-            STOP=f"{(check + 0.1e-9) * 1e9:.4f}n", VTRIP=f"{v_trip:.6g}", WORDLINE=f"{SENSE_WORDLINE * 1e9:.4f}n",
-            LOADED=f"{(SENSE_WORDLINE - 0.1e-9) * 1e9:.4f}n", PEAK_FROM=f"{(SENSE_WORDLINE - 0.5e-9) * 1e9:.4f}n",
-            **values))
+            f"model_{deck}.sp", name, SAE_AT=spice_ns(start), SAE_TOP=spice_ns(start + 0.1e-9),
+            CHECK=spice_ns(check), STOP=spice_ns(check + 0.1e-9), VTRIP=f"{v_trip:.6g}",
+            WORDLINE=spice_ns(SENSE_WORDLINE), LOADED=spice_ns(SENSE_WORDLINE - 0.1e-9),
+            PEAK_FROM=spice_ns(SENSE_WORDLINE - 0.5e-9), **values))
         names = ["t_enable", "t_trip", "v_captured", "v_loaded"] + (["t_wordline", "v_peak"] if "t_wordline" in figures else [])
         result = dict(zip(names, require(figures, names, name)))
         if result["v_loaded"] > supply / 2:

@@ -259,3 +259,9 @@ def test_discharge_current_agrees_with_its_own_window():
     # the charge of a current ramping to 20 uA over 1 ns reaches 10 fC after 1 ns, a mean of 10 uA
     assert current == pytest.approx(10e-6, rel=1e-3)
     assert model_bench.discharge_current(current_waves(), 0.5, 10e-15, 20e-6) == pytest.approx(20e-6, rel=1e-3)
+
+
+def test_spice_ns_writes_nanoseconds():
+    assert model_bench.spice_ns(4e-9) == "4.0000n"
+    assert model_bench.spice_ns(3.9e-9) == "3.9000n"
+    assert model_bench.spice_ns(1.23456e-9) == "1.2346n"
