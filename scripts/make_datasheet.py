@@ -46,6 +46,15 @@ MODEL_SOURCES = {
     "replica_error_pct": "model against extracted replica",
 }
 
+# What the bench behind a figure holds or leaves out that the row's words do not say,
+# printed after the row's words wherever the figure is
+FIGURE_NOTES = {
+    "standby.array_na_per_bit": "Measured with the checkerboard in the cells; cells holding 1 draw more, "
+                                "from the precharged read bitline through their read port.",
+    "active.supply_ua": "Leaves out cal_ctrl's own current, because the logic runs in Icarus; "
+                        "only cal_ctrl's seven output buffers are on transistors.",
+}
+
 # Benches that run no process corner of their own
 NO_CORNER = {
     "RTL in Icarus": "no corner",
@@ -187,7 +196,9 @@ def row_lines(rows, table):
         worst, unit = entry["Worst"], row.get("unit", "")
         spare = f"{margin(row, float(worst)):.4g}" if worst else ""
         where = NO_CORNER.get(row["source"], entry["Where"])
-        lines.append(f"| {row['about']} | {limit_text(row)} | {worst} | {unit} | {where} "
+        note = FIGURE_NOTES.get(row["figure"])
+        about = f"{row['about']}. *{note}*" if note else row["about"]
+        lines.append(f"| {about} | {limit_text(row)} | {worst} | {unit} | {where} "
                      f"| {spare} | {row['source']} | {status_word(entry['Status'])} |")
     return lines
 

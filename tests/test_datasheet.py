@@ -73,3 +73,31 @@ def test_sample_statistics_need_every_sample():
         make_datasheet.sample_statistics([{"name": "wwl_margin", "min": 150, "samples": 3}], values)
     with pytest.raises(MeasurementError):
         make_datasheet.sample_statistics([{"name": "read_slack", "min": 0, "samples": 1}], values)
+
+
+NOTE_ROWS = [{"name": "standby", "figure": "standby.array_na_per_bit", "max": 2, "unit": "nA",
+              "about": "Standby current", "source": "extracted column"},
+             {"name": "current", "figure": "active.supply_ua", "max": 120, "unit": "uA",
+              "about": "Active current", "source": "extracted read path"},
+             {"name": "low_va", "figure": "active.reads_correct", "min": 8,
+              "about": "Reads at low Va", "source": "extracted read path"}]
+NOTE_TABLE = {"Standby current": {"Worst": "1.5", "Where": "ff_hot", "Status": "met"},
+              "Active current": {"Worst": "90", "Where": "tt", "Status": "met"},
+              "Reads at low Va": {"Worst": "8", "Where": "tt", "Status": "met"}}
+
+
+def test_row_notes_follow_their_own_figure():
+    standby, current, low_va = make_datasheet.row_lines(NOTE_ROWS, NOTE_TABLE)[2:]
+    assert standby.startswith("| Standby current. *Measured with the checkerboard")
+    assert "cal_ctrl" not in standby
+    assert current.startswith("| Active current. *Leaves out cal_ctrl's own current")
+    assert "checkerboard" not in current
+    # Another figure of the same bench gets no note
+    assert low_va.startswith("| Reads at low Va | at least 8 | 8 |")
+    # The note changes no figure
+    assert current.endswith("| 90 | uA | tt | 30 | extracted read path | met |")
+
+
+def test_row_missing_from_the_table_fails():
+    with pytest.raises(MeasurementError):
+        make_datasheet.row_lines(NOTE_ROWS, {"Standby current": NOTE_TABLE["Standby current"]})

@@ -51,7 +51,7 @@ The clean-clone `.ci/run` of 2026-12-25 at commit 0fb1bcd, with an empty HOME, t
 | Figure | Result | Run |
 |---|---|---|
 | Access at ss_cold, calibrated (rows `access`, `access_fast`, project row `access_budget` at most 3.8 ns) | 3.502 ns, 32 reads of 32, ready in 8 cycles, first pass 2 | the CI above (extracted read path); 2.875 ns with the blocks as schematics, in `signoff sim signoff/sinew_boost.toml macro --corner ss_cold --schematic` of 2026-12-25 |
-| Current at tt, Va 1.2 V (row `current` at most 120 uA; project row `current_budget` at most 70 uA, pending) | 78.23 uA, reads 8 of 8 | the CI above |
+| Current at tt, Va 1.2 V (row `current` at most 120 uA; project row `current_budget` at most 70 uA, pending) | 78.23 uA, reads 8 of 8. It leaves out cal_ctrl's own current, because the logic runs in Icarus; only cal_ctrl's seven output buffers are on transistors. | the CI above |
 | Read slack over 30 mismatch samples (rows `read_slack_mismatch`, `read_slack_spread`, `first_pass_mismatch`) | ss_cold: least 0.403 ns, mean 0.625, sigma 0.087, mean less 4.5 sigma 0.234 ns, first pass 1 to 3; sf_cold: 0.389, 0.480, 0.056, 0.230 ns, first pass 1 to 2 | the CI above |
 | Model against transistors at the seven points (row `agreement` at most 15%; `model_ratio` 1.45 to 1.9; `model_replica` at most 10%; `model_code` exactly 0) | access within 8.5%, ratio 1.513 to 1.626, replica time 0.4 to 2.2% short, first passing code equal to cal_ctrl's at six points and one below it at fs_hot | the CI above |
 | Drawn blocks alone | column_read 0.792 ns, replica_read 1.314 ns, delay_t0 0.883 ns at ss_cold; data column 4.40 x 66.60 um, replica 32.60 x 67.01 um, delay line 18.85 x 8.04 um | the CI above |
@@ -66,8 +66,8 @@ The clean-clone `.ci/run` of 2026-12-25 at commit 0fb1bcd, with an empty HOME, t
 | `ready`: Reset release to ready, supplies settled, 50 MHz clock | at most 64 | 8 | cycles | ss_cold | 7 to 8 | extracted read path | met |
 | `wwl_margin`: Write-wordline margin, Vmax less the lowest wordline voltage that still writes, Va 0.9 V, Vmax 1.14 V, -20 C | at least 150 | 397.03 | mV | sf_cold temp=-20 va=0.9 vdd=1.14 sample 22 | 397.03 to 570.94 | schematic | met |
 | `hold_snm`: Hold static noise margin, Va 0.9 V, worst corner and mismatch sample | at least 120 | 307.88 | mV | ff_hot va=0.9 sample 13 | 307.88 to 413.12 | schematic | met |
-| `standby`: Array standby current per bit over 256 bits, wordlines low, bitlines precharged, Va 0.9 V, fast, 85 C | at most 2 | 1.234 | nA | ff_hot temp=85 va=0.9 | 1.234 to 1.234 | extracted column | met |
-| `current`: Current from both rails, alternating write and read at 50 MHz, typical, Va 1.2 V | at most 120 | 78.23 | uA | tt va=1.2 | 78.23 to 78.23 | extracted read path | met |
+| `standby`: Array standby current per bit over 256 bits, wordlines low, bitlines precharged, Va 0.9 V, fast, 85 C. *Measured with the checkerboard in the cells; cells holding 1 draw more, from the precharged read bitline through their read port.* | at most 2 | 1.234 | nA | ff_hot temp=85 va=0.9 | 1.234 to 1.234 | extracted column | met |
+| `current`: Current from both rails, alternating write and read at 50 MHz, typical, Va 1.2 V. *Leaves out cal_ctrl's own current, because the logic runs in Icarus; only cal_ctrl's seven output buffers are on transistors.* | at most 120 | 78.23 | uA | tt va=1.2 | 78.23 to 78.23 | extracted read path | met |
 | `agreement`: Model access time against the transistors with the extracted data column | at most 15 | 8.4713 | % | fs_hot | 0.00045898 to 8.4713 | model against extracted read path | met |
 | `low_va`: Write and read both pass at Va 0.8 V, typical corner | at least 8 | 8 |  | tt va=0.8 | 8 to 8 | extracted read path | met (stretch) |
 | `access_fast`: Read access at most 5 ns, Va 0.9 V, worst corner | at most 5 | 3.502 | ns | ss_cold | 1.768 to 3.502 | extracted read path | met (stretch) |
@@ -139,8 +139,9 @@ The real-number model (`model/sinew_boost_model.sv`) follows the read path as eq
 
 | Figure | From |
 |---|---|
-| Access, ready cycles, reads, current, read slack, mode changes | transistors with the extracted data column, replica column and delay line, the row decoder and the control as schematics |
-| Standby | transistors with the extracted data column (array only) |
+| Access, ready cycles, reads, read slack, mode changes | transistors with the extracted data column, replica column and delay line, the row decoder and the control as schematics |
+| Current | the same transistors and cal_ctrl's seven output buffers; it leaves out cal_ctrl's own current, because the logic runs in Icarus |
+| Standby | transistors with the extracted data column (array only), measured with the checkerboard in the cells; cells holding 1 draw more, from the precharged read bitline through their read port |
 | Delay line | transistors with the extracted delay line |
 | Write margin, hold SNM, CLK to WWL, input timing | transistor schematics |
 | `column_read`, `replica_read`, `delay_t0` (each block's own configuration) | the block's extraction alone |

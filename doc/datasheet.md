@@ -27,8 +27,8 @@ VA and VAA must be joined outside the macro. Inputs need 1.0 ns setup and 0.2 ns
 | Reset release to ready, supplies settled, 50 MHz clock | at most 64 | 8 | cycles | ss_cold | 56 | extracted read path | met |
 | Write-wordline margin, Vmax less the lowest wordline voltage that still writes, Va 0.9 V, Vmax 1.14 V, -20 C | at least 150 | 397.03 | mV | sf_cold temp=-20 va=0.9 vdd=1.14 sample 22 | 247 | schematic | met |
 | Hold static noise margin, Va 0.9 V, worst corner and mismatch sample | at least 120 | 307.88 | mV | ff_hot va=0.9 sample 13 | 187.9 | schematic | met |
-| Array standby current per bit over 256 bits, wordlines low, bitlines precharged, Va 0.9 V, fast, 85 C | at most 2 | 1.234 | nA | ff_hot temp=85 va=0.9 | 0.766 | extracted column | met |
-| Current from both rails, alternating write and read at 50 MHz, typical, Va 1.2 V | at most 120 | 78.23 | uA | tt va=1.2 | 41.77 | extracted read path | met |
+| Array standby current per bit over 256 bits, wordlines low, bitlines precharged, Va 0.9 V, fast, 85 C. *Measured with the checkerboard in the cells; cells holding 1 draw more, from the precharged read bitline through their read port.* | at most 2 | 1.234 | nA | ff_hot temp=85 va=0.9 | 0.766 | extracted column | met |
+| Current from both rails, alternating write and read at 50 MHz, typical, Va 1.2 V. *Leaves out cal_ctrl's own current, because the logic runs in Icarus; only cal_ctrl's seven output buffers are on transistors.* | at most 120 | 78.23 | uA | tt va=1.2 | 41.77 | extracted read path | met |
 | Model access time against the transistors with the extracted data column | at most 15 | 8.4713 | % | fs_hot | 6.529 | model against extracted read path | met |
 | Self-checking bench of the calibration logic around the real-number model | at most 0 | 0 |  | no corner | 0 | RTL in Icarus | met |
 | Reset test in Icarus, outputs that are unknown after reset | at most 0 | 0 |  | no corner | 0 | RTL in Icarus | met |
@@ -50,7 +50,7 @@ VA and VAA must be joined outside the macro. Inputs need 1.0 ns setup and 0.2 ns
 | Calibration keeps the first passing code plus one guard step, with CAL_FAIL low | at least 1 | 1 |  | tt | 0 | extracted read path | met |
 | Code 0 fails at the slow corner, so the calibration acts | at least 1 | 2 |  | ss_cold | 1 | extracted read path | met |
 | Read access after calibration on the drawn read path, Va 0.9 V, the design budget | at most 3.8 | 3.502 | ns | ss_cold | 0.298 | extracted read path | met |
-| Current from both rails, alternating write and read at 50 MHz, typical, Va 1.2 V, the design budget | at most 70 | 78.23 | uA | tt va=1.2 | -8.23 | extracted read path | missed |
+| Current from both rails, alternating write and read at 50 MHz, typical, Va 1.2 V, the design budget. *Leaves out cal_ctrl's own current, because the logic runs in Icarus; only cal_ctrl's seven output buffers are on transistors.* | at most 70 | 78.23 | uA | tt va=1.2 | -8.23 | extracted read path | missed |
 | Both values write with positive wordline margin at Va = Vmax = 1.14 V, -20 C | at least 5 | 311.72 | mV | ss_cold temp=-20 va=1.14 vdd=1.14 sample 22 | 306.7 | schematic | met |
 | Every cell still holds its checkerboard value when the standby current is taken | at least 256 | 256 |  | ff_hot temp=85 va=0.9 | 0 | extracted column | met |
 | CLK at 50% to the write wordline at 90% of Vmax, Va 0.9 V, Vmax 1.26 V | at most 1.5 | 0.89279 | ns | sf_cold va=0.9 vdd=1.26 | 0.6072 | schematic | met |
